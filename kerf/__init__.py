@@ -1,0 +1,1 @@
+"""Measurement and model code of the kerf-tdc time-to-digital converter."""

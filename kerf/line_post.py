@@ -1,0 +1,126 @@
+"""Tap timing of the line bench: LSBs, range ratio, full scale, coarse line delay and bias settling."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kerf.waveform import WaveformError, crossings, first_crossing, read_wrdata
+
+TAPS = 32
+WALKS = ("fine", "coarse", "coarse_eval")  # each a rising then a falling start edge
+SETTLE_CHECK = 80e-9  # after a range change
+SETTLE_FINAL = 140e-9
+
+
+class LineError(ValueError):
+    pass
+
+
+def tap_direction(tap, start_rising):
+    """Odd taps follow the start edge, even taps oppose it."""
+    return "rise" if (tap % 2 == 1) == start_rising else "fall"
+
+
+def walk(table, level, edge_time, until, start_rising):
+    """Tap crossings and the 34-stage delay of one edge walk."""
+    time = table["time"]
+    chosen = (time >= edge_time) & (time <= until)
+    if np.count_nonzero(chosen) < 2:
+        raise LineError(f"no samples between {edge_time:.4g} s and {until:.4g} s")
+    window = time[chosen]
+    taps = []
+    for tap in range(1, TAPS + 1):
+        signal = table[f"v(d{tap})"][chosen]
+        taps.append(first_crossing(window, signal, level, tap_direction(tap, start_rising), edge_time, f"d{tap}"))
+    end = first_crossing(window, table["v(xline.dend)"][chosen], level, "rise" if start_rising else "fall",
+                         edge_time, "end dummy output")
+    return np.array(taps), end - edge_time
+
+
+def start_edges(table, level):
+    edges = crossings(table["time"], table["v(start)"], level)
+    if edges.size != 2 * len(WALKS):
+        raise LineError(f"start has {edges.size} edges, expected {2 * len(WALKS)}")
+    return edges
+
+
+def settling(table, level):
+    """Largest bias error 80 ns after a range change, against its value 140 ns after."""
+    time = table["time"]
+    changes = crossings(time, table["v(range)"], level)
+    if changes.size != 2:
+        raise LineError(f"range has {changes.size} edges, expected 2")
+    if time[-1] < changes[-1] + SETTLE_FINAL:
+        raise LineError(f"table ends at {time[-1]:.4g} s, before the bias has settled")
+    errors = {}
+    for node in ("vbn", "vbp"):
+        signal = table[f"v(xline.{node})"]
+        worst = 0.0
+        for change in changes:
+            check, final = np.interp([change + SETTLE_CHECK, change + SETTLE_FINAL], time, signal)
+            worst = max(worst, abs(check - final))
+        errors[node] = worst
+    return errors, changes
+
+
+def figures(table):
+    vdd = float(np.median(table["v(vdd)"]))
+    if not 1.0 < vdd < 2.5:
+        raise LineError(f"supply reads {vdd:.3g} V")
+    level = vdd / 2
+    edges = start_edges(table, level)
+    errors, changes = settling(table, level)
+    if not changes[0] < edges[2] or not edges[-1] < changes[1]:
+        raise LineError("coarse walks do not lie between the range changes")
+
+    boundaries = np.sort(np.concatenate([edges, changes, [table["time"][-1]]]))
+    results = {}
+    for n, edge in enumerate(edges):
+        name = WALKS[n // 2] + ("_rise" if n % 2 == 0 else "_fall")
+        results[name] = walk(table, level, edge, boundaries[boundaries > edge][0], n % 2 == 0)
+
+    fine, _ = results["fine_rise"]
+    coarse, _ = results["coarse_rise"]
+    spacing = np.diff(fine)
+    lsb_fine = (fine[-1] - fine[0]) / (TAPS - 1)
+    lsb_coarse = (coarse[-1] - coarse[0]) / (TAPS - 1)
+    fine_fall, _ = results["fine_fall"]
+    evaluating, _ = results["coarse_eval_rise"]
+
+    values = {
+        "lsb_fine_ps": lsb_fine * 1e12,
+        "lsb_coarse_ps": lsb_coarse * 1e12,
+        "range_ratio": lsb_coarse / lsb_fine,
+        "full_scale_ns": (fine[-1] - fine[0]) * 1e9,
+        "full_scale_lsb": int(np.count_nonzero(spacing > 0)),
+        "coarse_line_ns": max(results["coarse_eval_rise"][1], results["coarse_eval_fall"][1]) * 1e9,
+        "coarse_line_idle_ns": max(results["coarse_rise"][1], results["coarse_fall"][1]) * 1e9,
+        "lsb_fine_fall_ps": (fine_fall[-1] - fine_fall[0]) / (TAPS - 1) * 1e12,
+        "lsb_coarse_eval_ps": (evaluating[-1] - evaluating[0]) / (TAPS - 1) * 1e12,
+        "spacing_spread_pct": np.std(spacing) / np.mean(spacing) * 100,
+        "spacing_min_ps": spacing.min() * 1e12,
+        "spacing_max_ps": spacing.max() * 1e12,
+        "vbn_settle_mv": errors["vbn"] * 1e3,
+        "vbp_settle_mv": errors["vbp"] * 1e3,
+        "ibias_pin_v": float(np.interp(edges[0], table["time"], table["v(ibias_pin)"])),
+    }
+    return values
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = figures(read_wrdata(folder / "line.txt"))
+    except (WaveformError, LineError, KeyError) as error:
+        print(f"line_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
