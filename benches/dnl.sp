@@ -224,11 +224,23 @@ cw_q32 q32 vss 2f
 set wr_singlescale
 set wr_vecnames
 
+* WORKING VECTORS
+* Vectors made in a transient's plot are lost at the next run, so those that must
+* last are made in the constants plot first.
+setplot const
+let taps = vector(32)
+let arrival = vector(32)
+let low = vector(32)
+let high = vector(32)
+let middle = vector(32)
+let start_time = 0
+let step = 0
+let k = 0
+
 * IDLE WALK
 tran 1p 3.4n 0 20p
 meas tran t_start when v(start)=$&half rise=1
-let taps = vector(32)
-let arrival = vector(32)
+let start_time = t_start
 let k = 1
 while k le 32
   unlet crossing
@@ -237,19 +249,20 @@ while k le 32
   else
     meas tran crossing when v(d$&k)=$&half fall=1
   end
-  let taps[k - 1] = crossing - t_start
+  let taps[k - 1] = crossing - start_time
   unlet clock
   meas tran clock when v(clk$&k)=$&half rise=1
-  let arrival[k - 1] = clock - 3n
+  let arrival[k - 1] = clock - 3e-9
   let k = k + 1
 end
 
 * THRESHOLD SEARCH
 * The source edge leads the clock pin by the buffer delay, so the bracket is set on the source.
-let low = taps + t_start - arrival - 40p
-let high = taps + t_start - arrival + 40p
+* A StrongARM decides some 100 to 200 ps after its clock edge, so the bracket reaches 300 ps early.
+let low = taps + start_time - arrival - 300e-12
+let high = taps + start_time - arrival + 60e-12
 let step = 1
-while step le 7
+while step le 9
   let middle = (low + high)/2
   let k = 1
   while k le 32
@@ -278,7 +291,7 @@ while step le 7
 end
 
 * RESULTS
-let thresholds = (low + high)/2 + arrival - t_start
+let thresholds = (low + high)/2 + arrival - start_time
 echo "tap threshold" > dnl.txt
 let k = 0
 while k lt 32

@@ -30,8 +30,8 @@ cw3 c3 vss 1f
 * SWITCHING POINT
 * Each held stage sits with its output at vdd/2 and one path conducting; the
 * current-controlled sources turn the hold current into a voltage for .noise.
-vfall_in fall_in 0 {vdd}
-vrise_in rise_in 0 0
+vfall_in fall_in 0 {vdd} ac 1
+vrise_in rise_in 0 0 ac 1
 xfall fall_in fall_out vbp vbn vdd vss delay_cell
 xrise rise_in rise_out vbp vbn vdd vss delay_cell
 vhold_fall fall_out 0 {vdd/2}
@@ -39,18 +39,21 @@ vhold_rise rise_out 0 {vdd/2}
 hsense_fall sense_fall 0 vhold_fall 1
 hsense_rise sense_rise 0 vhold_rise 1
 
+.tran 1p 2n 0 10p
+
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 2n 0 10p
+run
 meas tran t1 when v(c1)=$&half rise=1
 meas tran t3 when v(c3)=$&half rise=1
 let stage = (t3 - t1)/2
+set stage_value = "$&stage"
 op
 let fall_current = abs(i(vhold_fall))
 let rise_current = abs(i(vhold_rise))
 echo "stage fall_current rise_current" > jitter.txt
-echo "$&stage $&fall_current $&rise_current" >> jitter.txt
+echo "$stage_value $&fall_current $&rise_current" >> jitter.txt
 noise v(sense_fall) vfall_in dec 10 1e3 1e11
 setplot noise1
 wrdata jitter_fall.txt onoise_spectrum

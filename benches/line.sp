@@ -10,21 +10,23 @@ rbias vdd ibias_pin 5meg
 cbias vdd ibias_pin 1p
 
 * SCHEDULE
-* fine walk, range up, coarse walk idle, coarse walk evaluating, range down
+* A fine walk from the operating point on each edge, range up, a rising coarse walk with the
+* samplers idle, a falling and a rising one with them evaluating, and range down. Each range
+* change gets 146 ns or more of quiet for the bias.
 .param t_fine=4n t_up=14n t_coarse=160n t_eval=184n t_down=210n t_stop=360n
 .param half_period=10n clock_lead=2n edge=50p
 .csparam t_stop={t_stop}
 vstart_src start_src 0 pwl(0 0
 + {t_fine} 0 {t_fine+edge} {vdd} {t_fine+half_period/2} {vdd} {t_fine+half_period/2+edge} 0
-+ {t_coarse} 0 {t_coarse+edge} {vdd} {t_coarse+half_period} {vdd} {t_coarse+half_period+edge} 0
-+ {t_eval} 0 {t_eval+edge} {vdd} {t_eval+half_period} {vdd} {t_eval+half_period+edge} 0)
++ {t_coarse} 0 {t_coarse+edge} {vdd}
++ {t_eval} {vdd} {t_eval+edge} 0 {t_eval+half_period} 0 {t_eval+half_period+edge} {vdd})
 vrange_src range_src 0 pwl(0 0 {t_up} 0 {t_up+edge} {vdd} {t_down} {vdd} {t_down+edge} 0)
 vclock_src clock_src 0 pwl(0 0 {t_eval-clock_lead} 0 {t_eval-clock_lead+edge} {vdd}
 + {t_eval+2*half_period} {vdd} {t_eval+2*half_period+edge} 0)
 
 * TIME STEP
-* A tight truncation-error tolerance keeps the steps short while taps move, so their crossings
-* interpolate to about a picosecond, and lets the long bias waits run at up to 1 ns a step.
+* A tight truncation-error tolerance keeps the steps short while the taps move and lets the bias
+* waits run at up to 1 ns a step; the LSBs come within 0.2 ps of a run capped at 200 ps a step.
 .option trtol=1
 
 * DRIVERS

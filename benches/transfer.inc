@@ -46,6 +46,7 @@ vfb_src fb_src 0 pwl(0 0
 vrange_src range_src 0 {range_level*vdd}
 vrst_src rst_src 0 pwl(0 0 4n 0 4.05n {vdd})
 
+.save v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7) v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14) v(xdut.q15) v(xdut.q16) v(xdut.q17) v(xdut.q18) v(xdut.q19) v(xdut.q20) v(xdut.q21) v(xdut.q22) v(xdut.q23) v(xdut.q24) v(xdut.q25) v(xdut.q26) v(xdut.q27) v(xdut.q28) v(xdut.q29) v(xdut.q30) v(xdut.q31) v(xdut.q32)
 .save v(ref) v(fb) v(xdut.sclk) v(xdut.stop) v(code0) v(code1) v(code2) v(code3) v(code4) v(over)
 .save v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.d7) v(xdut.d8) v(xdut.d9) v(xdut.d10) v(xdut.d11) v(xdut.d12) v(xdut.d13) v(xdut.d14) v(xdut.d15) v(xdut.d16) v(xdut.d17) v(xdut.d18) v(xdut.d19) v(xdut.d20) v(xdut.d21) v(xdut.d22) v(xdut.d23) v(xdut.d24) v(xdut.d25) v(xdut.d26) v(xdut.d27) v(xdut.d28) v(xdut.d29) v(xdut.d30) v(xdut.d31) v(xdut.d32) 
 
@@ -53,28 +54,76 @@ vrst_src rst_src 0 pwl(0 0 4n 0 4.05n {vdd})
 set wr_singlescale
 set wr_vecnames
 
+* WORKING VECTORS
+* Vectors made in a transient's plot are lost at the next run, so those that must
+* last are made in the constants plot first.
+setplot const
+let lsb = 0
+let insertion = 0
+let first = 0
+let guess = 0
+let low = vector(4)
+let high = vector(4)
+let aperture = 0
+let low_point = 0
+let step = 0
+let j = 0
+let k = 0
+let n = 0
+let count = 0
+compose order values 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7
+
 * PLAN
-* A first walk places the 16 stop delays 0.5 LSB inside the 0-to-1 and 30-to-31 transitions,
-* taking the stop path's insertion delay from the late stop edge.
+* A first walk gives the tap spacing and the stop path's insertion delay. Four probes a quarter
+* LSB apart near mid-scale then find the samplers' own sampling delay, so that the 16 stop delays
+* can sit 0.5 LSB inside the 0-to-1 and 30-to-31 transitions.
 tran 5p 25n 0 1n
 meas tran t_ref when v(ref)=$&half rise=1
 meas tran t_fb when v(fb)=$&half rise=1
 meas tran t_sample when v(xdut.sclk)=$&half rise=1
 meas tran t_first when v(xdut.d1)=$&half rise=1
-meas tran t_last when v(xdut.d31)=$&half rise=1
 meas tran t_end when v(xdut.d32)=$&half fall=1
 let lsb = (t_end - t_first)/31
 let insertion = t_sample - t_fb
-let low = t_first - t_ref - insertion + lsb/2
-let high = t_last - t_ref - insertion - lsb/2
-let step = (high - low)/15
-compose order values 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7
+let first = t_first - t_ref
+let guess = first + 15*lsb - insertion
+let j = 1
+while j le 4
+  let probe = guess + (j - 1)*lsb/4
+  alterparam dt$&j = $&probe
+  let j = j + 1
+end
+reset
+tran 5p 110n 0 1n
+let j = 1
+while j le 4
+  let at = 25e-9 + 20e-9*j
+  let count = 0
+  let k = 1
+  while k le 32
+    unlet decision
+    meas tran decision find v(xdut.q$&k) at=$&at
+    if decision gt half
+      let count = count + 1
+    end
+    let k = k + 1
+  end
+  let low[j - 1] = first + (count - 1)*lsb - guess - (j - 1)*lsb/4 - insertion
+  let high[j - 1] = low[j - 1] + lsb
+  let j = j + 1
+end
+let aperture = (vecmax(low) + vecmin(high))/2
+let low_point = first + lsb/2 - insertion - aperture
+let high_point = first + 30*lsb - lsb/2 - insertion - aperture
+let step = (high_point - low_point)/15
 let n = 1
 while n le 16
-  let point = low + order[n - 1]*step
+  let point = low_point + order[n - 1]*step
   alterparam dt$&n = $&point
   let n = n + 1
 end
+let sampling_delay_ps = aperture*1e12
+echo "sampling_delay_ps = $&sampling_delay_ps"
 reset
 
 * CONVERSIONS

@@ -4,6 +4,7 @@
 xbias ibias range vbn vbp vdd vss bias_mirror
 
 * LINE
+* The front dummy gives cell 1 a starved input edge; the end dummy loads d32 like any other tap.
 xfront start d0 vbp vbn vdd vss delay_cell
 x1 d0 d1 vbp vbn vdd vss delay_cell
 x2 d1 d2 vbp vbn vdd vss delay_cell
@@ -40,8 +41,9 @@ x32 d31 d32 vbp vbn vdd vss delay_cell
 xend d32 dend vbp vbn vdd vss delay_cell
 
 * END LOAD
-xlpn vss dend vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xlpp vdd dend vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlsn vss dend vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gates of a cell input and of a sampler input
+xload_n vss dend vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xload_p vdd dend vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_sampler vss dend vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends tdc_line

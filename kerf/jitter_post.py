@@ -28,7 +28,7 @@ def band_power(frequency, density, low, high):
 
 
 def line_jitter(frequency, density, current, stage):
-    """rms time error at the last tap.
+    """rms time error at the last tap, as (own, common) parts.
 
     Each stage's white noise adds in power. Noise slower than the walk moves
     every stage together, so it adds in amplitude over the whole line.
@@ -41,7 +41,7 @@ def line_jitter(frequency, density, current, stage):
     slow = band_power(frequency, density, LOWEST, 1 / (2 * np.pi * walk))
     own = np.sqrt(TAPS) * stage_jitter(white, current, stage)
     common = walk * np.sqrt(slow) / current
-    return float(np.hypot(own, common))
+    return float(own), float(common)
 
 
 def main():
@@ -62,8 +62,12 @@ def main():
     except (OSError, ValueError, IndexError, KeyError, WaveformError) as failure:
         print(f"jitter: {failure}", file=sys.stderr)
         return 1
-    jitter = max(results)
+    own = max(part[0] for part in results)
+    common = max(part[1] for part in results)
+    jitter = float(np.hypot(own, common))
     print(f"stage_delay_ps = {stage * 1e12:.3f}")
+    print(f"tap32_own_fs = {own * 1e15:.2f}")
+    print(f"tap32_common_fs = {common * 1e15:.2f}")
     print(f"tap32_jitter_fs = {jitter * 1e15:.2f}")
     print(f"jitter_lsb_rms = {jitter / stage:.5f}")
     return 0

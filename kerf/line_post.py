@@ -9,7 +9,13 @@ import numpy as np
 from kerf.waveform import WaveformError, crossings, first_crossing, read_wrdata
 
 TAPS = 32
-WALKS = ("fine", "coarse", "coarse_eval")  # each a rising then a falling start edge
+WALKS = (  # name, rising start edge, samplers evaluating
+    ("fine_rise", True, False),
+    ("fine_fall", False, False),
+    ("coarse_rise", True, False),
+    ("coarse_eval_fall", False, True),
+    ("coarse_eval_rise", True, True),
+)
 SETTLE_CHECK = 80e-9  # after a range change
 SETTLE_FINAL = 140e-9
 
@@ -41,8 +47,8 @@ def walk(table, level, edge_time, until, start_rising):
 
 def start_edges(table, level):
     edges = crossings(table["time"], table["v(start)"], level)
-    if edges.size != 2 * len(WALKS):
-        raise LineError(f"start has {edges.size} edges, expected {2 * len(WALKS)}")
+    if edges.size != len(WALKS):
+        raise LineError(f"start has {edges.size} edges, expected {len(WALKS)}")
     return edges
 
 
@@ -77,9 +83,12 @@ def figures(table):
 
     boundaries = np.sort(np.concatenate([edges, changes, [table["time"][-1]]]))
     results = {}
-    for n, edge in enumerate(edges):
-        name = WALKS[n // 2] + ("_rise" if n % 2 == 0 else "_fall")
-        results[name] = walk(table, level, edge, boundaries[boundaries > edge][0], n % 2 == 0)
+    for edge, (name, rising, evaluating) in zip(edges, WALKS):
+        start_high = np.interp(edge + 1e-9, table["time"], table["v(start)"]) > level
+        clock_high = np.interp(edge, table["time"], table["v(sclk)"]) > level
+        if start_high != rising or clock_high != evaluating:
+            raise LineError(f"start or sampler clock is the wrong way round for the {name} walk")
+        results[name] = walk(table, level, edge, boundaries[boundaries > edge][0], rising)
 
     fine, _ = results["fine_rise"]
     coarse, _ = results["coarse_rise"]
@@ -96,7 +105,7 @@ def figures(table):
         "full_scale_ns": (fine[-1] - fine[0]) * 1e9,
         "full_scale_lsb": int(np.count_nonzero(spacing > 0)),
         "coarse_line_ns": max(results["coarse_eval_rise"][1], results["coarse_eval_fall"][1]) * 1e9,
-        "coarse_line_idle_ns": max(results["coarse_rise"][1], results["coarse_fall"][1]) * 1e9,
+        "coarse_line_idle_ns": results["coarse_rise"][1] * 1e9,
         "lsb_fine_fall_ps": (fine_fall[-1] - fine_fall[0]) / (TAPS - 1) * 1e12,
         "lsb_coarse_eval_ps": (evaluating[-1] - evaluating[0]) / (TAPS - 1) * 1e12,
         "spacing_spread_pct": np.std(spacing) / np.mean(spacing) * 100,

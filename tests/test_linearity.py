@@ -110,9 +110,10 @@ def test_line_jitter_grows_with_slow_noise():
     from kerf.jitter_post import line_jitter
     frequency = np.logspace(3, 11, 81)
     flat = np.full(frequency.size, 1e-24)
-    base = line_jitter(frequency, flat, 1e-4, 5e-11)
+    own, common = line_jitter(frequency, flat, 1e-4, 5e-11)
     slow = flat.copy()
     slow[frequency < 1e6] *= 1e4
-    assert line_jitter(frequency, slow, 1e-4, 5e-11) > base
+    assert line_jitter(frequency, slow, 1e-4, 5e-11)[0] == pytest.approx(own)
+    assert line_jitter(frequency, slow, 1e-4, 5e-11)[1] > 10 * common
     with pytest.raises(ValueError):
         line_jitter(frequency[:20], flat[:20], 1e-4, 5e-11)
