@@ -1,4 +1,4 @@
-* sampler: strongarm_ff against vref, resolution, offset, input capacitance and kickback
+* sampler: strongarm_ff against vref
 
 .param first_oddlow = 0.89
 .param second_oddlow = 0.91
@@ -132,6 +132,7 @@ cw_q31 q31 vss 2f
 xsampler32 sclk vref vdd q32 qb32 vdd vss strongarm_ff
 cw_q32 q32 vss 2f
 
+* Timed runs keep a 20 ps step limit. At 100 ps resolve_ps read 15 ps long against a 10 ps run.
 .tran 1p 22.2n 0 20p
 
 .control
@@ -252,22 +253,23 @@ let decision_errors = (final_oddlow lt half) + (final_oddhigh gt half) + (final_
 print decision_errors
 
 * OFFSET
-* Bisection over tap minus vref, 8 steps from +/-16 mV, each sampler after a decision 20 mV the other way.
-let level = $vr - 0.02
+* Bisection over tap minus vref, 10 steps from +/-64 mV so that mismatch samples stay inside,
+* each sampler after a decision 100 mV the other way.
+let level = $vr - 0.1
 alterparam first_oddlow = $&level
 alterparam first_evenlow = $&level
-let level = $vr + 0.02
+let level = $vr + 0.1
 alterparam first_oddhigh = $&level
 alterparam first_evenhigh = $&level
-set low_oddlow = -0.016
-set high_oddlow = 0.016
-set low_oddhigh = -0.016
-set high_oddhigh = 0.016
-set low_evenlow = -0.016
-set high_evenlow = 0.016
-set low_evenhigh = -0.016
-set high_evenhigh = 0.016
-repeat 8
+set low_oddlow = -0.064
+set high_oddlow = 0.064
+set low_oddhigh = -0.064
+set high_oddhigh = 0.064
+set low_evenlow = -0.064
+set high_evenlow = 0.064
+set low_evenhigh = -0.064
+set high_evenhigh = 0.064
+repeat 10
   let middle = ($low_oddlow + $high_oddlow) / 2 + $vr
   alterparam second_oddlow = $&middle
   let middle = ($low_oddhigh + $high_oddhigh) / 2 + $vr

@@ -9,10 +9,12 @@ xclockdelayn clock_delayed clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.
 xclockdelayp clock_delayed clock_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fast rise into the foot and precharge gates
 
 * INPUT STAGE
+* Low-threshold devices, because a standard nfet passes only about 6 uA at vref at ss_cold and
+* the latch then decides on its own memory.
 * The pair's sources sit at vss and its drains are switched by a clocked foot, so the pair
 * keeps one channel charge in reset and evaluation and returns no net kickback per edge.
-xinputp foot_p inp vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.4 fF at the tap, 6 uA at vref at ss_cold
-xinputn foot_n inn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.4 fF at the tap, 6 uA at vref at ss_cold
+xinputp foot_p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold, long so the latch still leads at ff_hot
+xinputn foot_n inn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold, long so the latch still leads at ff_hot
 xfootp integrate_p clock_delayed foot_p vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small foot node, little common-mode charge sharing
 xfootn integrate_n clock_delayed foot_n vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small foot node, little common-mode charge sharing
 xprechargep integrate_p clock_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light integrating node

@@ -21,14 +21,15 @@ CORNERS = {  # process, vdd, temperature
     "ss_cold": ("ss", 1.71, -40),
     "ff_hot": ("ff", 1.89, 85),
 }
-LENGTHS = (0.15, 0.18, 0.25, 0.5, 1.0)
+LENGTHS = (0.15, 0.25, 0.5, 1.0)
 WIDTH = 1.0  # um, so currents are per um
 DIFFUSION = 0.29  # um per side
 VGS_STEP = 0.01
 
-CURRENTS = (20e-6, 30e-6, 40e-6, 60e-6, 90e-6, 130e-6, 180e-6, 250e-6)
-LOADS = (0.0, 1.5, 3.0, 4.5, 6.0)  # fF beside the next cell input
-LINE_LOAD = 3.0  # fF: sampler input 2 fF and wire 1 fF
+CURRENTS = (20e-6, 32e-6, 45e-6, 65e-6, 90e-6, 130e-6, 180e-6, 260e-6, 400e-6, 550e-6)
+LOADS = (0.0, 1.25, 2.5, 3.75, 5.0)  # fF beside the next cell input
+LINE_LOAD = 2.5  # fF: sampler input 1.5 fF and wire 1 fF
+FINE, COARSE = 400e-6, 32e-6  # starving currents of the line
 EDGE_START = 1.0e-9
 EDGE_SPACING = 3.0e-9
 CHAIN = "abcdef"  # a: first cell, c to d: timed stage
@@ -50,8 +51,8 @@ def geometry(line):
     return " ".join(re.findall(r"\b(?:w|l|nf|ad|as|pd|ps)=\S+", line, re.I))
 
 
-def starve_geometry():
-    """w, l, nf and junctions of the cell's starve devices, for its bias diodes."""
+def cell_devices():
+    """Geometry of the cell's devices by gate net: vbn, vbp (starve) and in (inverter, one per kind)."""
     text = CELL.read_text()
     body = re.search(r"^\.subckt\s+delay_cell\s+(.*?)^\.ends", text, re.S | re.M | re.I)
     if not body:
@@ -59,11 +60,17 @@ def starve_geometry():
     found = {}
     for line in body[1].split("\n"):
         words = line.split()
-        if len(words) > 5 and words[0].lower().startswith("x") and words[2].lower() in ("vbn", "vbp"):
-            found[words[2].lower()] = geometry(line)
-    if set(found) != {"vbn", "vbp"}:
-        raise TableError(f"{CELL}: starve devices on vbn and vbp not found")
+        if len(words) > 5 and words[0].lower().startswith("x"):
+            kind = "n" if "nfet" in words[5] else "p"
+            key = words[2].lower() if words[2].lower() in ("vbn", "vbp") else f"{words[2].lower()}_{kind}"
+            found[key] = geometry(line)
+    if not {"vbn", "vbp", "in_n", "in_p"} <= set(found):
+        raise TableError(f"{CELL}: starve devices on vbn and vbp or the inverter not found")
     return found
+
+
+def width(geometry_text):
+    return float(re.search(r"\bw=(\S+)", geometry_text)[1])
 
 
 def device(name, drain, gate, source, body, kind, length, width=WIDTH):
@@ -76,7 +83,7 @@ def device(name, drain, gate, source, body, kind, length, width=WIDTH):
 def deck(corner):
     process, vdd, temperature = CORNERS[corner]
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-    starve = starve_geometry()
+    starve = cell_devices()
     lines = [f"* device and delay tables at {corner}", f".lib {library} {process}",
              f".temp {temperature}", f".param vdd={vdd}", f".include {CELL}", ""]
 
@@ -176,21 +183,32 @@ def stage_delays(folder, runs, vdd):
             if start.size == 0 or end.size == 0 or end[0] < start[0]:
                 raise TableError(f"{folder / name}: stage output never switches")
             edges.append(end[0] - start[0])
-        # the input of stage d rises on the first edge, so its output falls
-        fall, rise = edges
+        # the input rises on the first edge, so the timed output d rises
+        rise, fall = edges
         rows.append((current, load, fall, rise, (fall + rise) / 2))
     return np.array(rows)
 
 
-def fit(delays):
-    """t = t0 + slope / I at each load, by least squares over the current sweep."""
-    rows = []
-    for load in LOADS:
-        chosen = delays[delays[:, 1] == load]
-        design = np.column_stack([np.ones(len(chosen)), 1 / chosen[:, 0]])
-        (t0, slope), *_ = np.linalg.lstsq(design, chosen[:, 4], rcond=None)
-        rows.append((load, t0, slope))
-    return np.array(rows)
+def summary(corner, delays, tables):
+    """Design figures at the line's load: delays, starved share, intrinsic part and inverter drive.
+
+    The starved share is -d ln(t) / d ln(I) at the fine current, which is ts / (t0 + ts) for a
+    stage that follows t0 + ts(I) with ts inversely proportional to I.
+    """
+    vdd = CORNERS[corner][1]
+    at_load = delays[delays[:, 1] == LINE_LOAD]
+    current, delay = at_load[:, 0], at_load[:, 4]
+    fine = delay[current == FINE][0]
+    coarse = delay[current == COARSE][0]
+    index = list(current).index(FINE)
+    share = -np.log(delay[index + 1] / delay[index - 1]) / np.log(current[index + 1] / current[index - 1])
+    geometry_of = cell_devices()
+    drive = {}
+    for kind in "np":
+        chosen = tables[kind][tables[kind][:, 0] == LENGTHS[0]]
+        full = np.interp(vdd, chosen[:, 1], chosen[:, 2])
+        drive[kind] = full * width(geometry_of[f"in_{kind}"]) / FINE
+    return (fine, coarse, coarse / fine, share, fine * (1 - share), drive["n"], drive["p"])
 
 
 # OUTPUT
@@ -228,7 +246,7 @@ def plot_gmid(tables):
     plt.close(figure)
 
 
-def plot_delays(delays, fits):
+def plot_delays(delays):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -236,19 +254,60 @@ def plot_delays(delays, fits):
     figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=90)
     colours = {"tt": "tab:blue", "ss_cold": "tab:red", "ff_hot": "tab:green"}
     for corner, table in delays.items():
-        chosen = table[table[:, 1] == LINE_LOAD]
-        load, t0, slope = fits[corner][list(LOADS).index(LINE_LOAD)]
-        current = np.linspace(chosen[0, 0], chosen[-1, 0], 100)
-        axis.plot(chosen[:, 0] * 1e6, chosen[:, 4] * 1e12, "o", color=colours[corner], ms=3, label=corner)
-        axis.plot(current * 1e6, (t0 + slope / current) * 1e12, "-", color=colours[corner], lw=0.8)
+        for load, style in ((LOADS[0], ":"), (LINE_LOAD, "-"), (LOADS[-1], "--")):
+            chosen = table[table[:, 1] == load]
+            label = corner if load == LINE_LOAD else None
+            axis.plot(chosen[:, 0] * 1e6, chosen[:, 4] * 1e12, style, marker="o" if load == LINE_LOAD else None,
+                      color=colours[corner], ms=3, lw=0.9, label=label)
+    for current in (COARSE, FINE):
+        axis.axvline(current * 1e6, color="grey", lw=0.6, ls="-.")
     axis.set(xscale="log", yscale="log", xlabel="starving current (uA)", ylabel="stage delay (ps)")
-    axis.set_title(f"Starved stage, {LINE_LOAD:g} fF beside the next cell; lines: t0 + k/I", fontsize=8)
+    axis.set_xticks([20, 32, 50, 100, 200, 400], labels=["20", "32", "50", "100", "200", "400"])
+    axis.set_yticks([30, 50, 100, 200, 400], labels=["30", "50", "100", "200", "400"])
+    axis.minorticks_off()
+    axis.set_title(f"Starved stage beside {LOADS[0]:g}, {LINE_LOAD:g} (line) and {LOADS[-1]:g} fF; "
+                   "coarse and fine currents marked", fontsize=8)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
     axis.tick_params(labelsize=7)
     figure.tight_layout()
     figure.savefig(PLOTS / "delay_table.png")
     plt.close(figure)
+
+
+def build(arguments):
+    with ThreadPoolExecutor(max_workers=min(arguments.jobs, 2)) as pool:
+        results = dict(zip(arguments.corners, pool.map(simulate, arguments.corners)))
+
+    device_header = ("l_um", "vgs_v", "id_per_w_a_um", "gm_id", "gm_id_device", "gds_per_w_s_um",
+                     "cgg_per_w_f_um", "vds_v")
+    device_formats = ("%g", "%.3f", "%.5e", "%.4f", "%.4f", "%.5e", "%.5e", "%.3f")
+    delays, tt_tables, summaries = {}, {}, []
+    for corner, (folder, runs) in results.items():
+        vdd = CORNERS[corner][1]
+        tables = {}
+        for kind in "np":
+            tables[kind] = device_table(folder, kind, vdd)
+            write_csv(OUTPUT / f"{kind}fet_{corner}.csv", device_header, tables[kind], device_formats)
+        if corner == "tt":
+            tt_tables = tables
+        delays[corner] = stage_delays(folder, runs, vdd)
+        write_csv(OUTPUT / f"delay_{corner}.csv", ("starve_a", "load_f", "fall_s", "rise_s", "mean_s"),
+                  delays[corner] * (1, 1e-15, 1, 1, 1), ("%.4e", "%.2e", "%.5e", "%.5e", "%.5e"))
+        figures = summary(corner, delays[corner], tables)
+        summaries.append((corner,) + figures)
+        print(f"{corner}: fine {figures[0] * 1e12:.1f} ps, coarse {figures[1] * 1e12:.1f} ps, ratio {figures[2]:.2f}, "
+              f"starved share {figures[3] * 100:.0f}% (t0 {figures[4] * 1e12:.1f} ps), "
+              f"inverter drive {figures[5]:.1f}x (n) {figures[6]:.1f}x (p) the fine current")
+
+    with open(OUTPUT / "delay_summary.csv", "w") as stream:
+        stream.write("corner,fine_s,coarse_s,ratio,starved_share,t0_s,drive_n,drive_p\n")
+        for row in summaries:
+            stream.write(row[0] + "," + ",".join(f"{value:.5g}" for value in row[1:]) + "\n")
+
+    if tt_tables:
+        plot_gmid(tt_tables)
+    plot_delays(delays)
 
 
 def main():
@@ -259,33 +318,13 @@ def main():
 
     OUTPUT.mkdir(parents=True, exist_ok=True)
     PLOTS.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=min(arguments.jobs, 2)) as pool:
-        results = dict(zip(arguments.corners, pool.map(simulate, arguments.corners)))
-
-    device_header = ("l_um", "vgs_v", "id_per_w_a_um", "gm_id", "gm_id_device", "gds_per_w_s_um",
-                     "cgg_per_w_f_um", "vds_v")
-    device_formats = ("%g", "%.3f", "%.5e", "%.4f", "%.4f", "%.5e", "%.5e", "%.3f")
-    delays, fits, tt_tables = {}, {}, {}
-    for corner, (folder, runs) in results.items():
-        vdd = CORNERS[corner][1]
-        for kind in "np":
-            table = device_table(folder, kind, vdd)
-            write_csv(OUTPUT / f"{kind}fet_{corner}.csv", device_header, table, device_formats)
-            if corner == "tt":
-                tt_tables[kind] = table
-        delays[corner] = stage_delays(folder, runs, vdd)
-        fits[corner] = fit(delays[corner])
-        write_csv(OUTPUT / f"delay_{corner}.csv", ("starve_a", "load_f", "fall_s", "rise_s", "mean_s"),
-                  delays[corner] * (1, 1e-15, 1, 1, 1), ("%.4e", "%.2e", "%.5e", "%.5e", "%.5e"))
-        write_csv(OUTPUT / f"delay_fit_{corner}.csv", ("load_f", "t0_s", "slope_s_a"),
-                  fits[corner] * (1e-15, 1, 1), ("%.2e", "%.5e", "%.5e"))
-        for load, t0, slope in fits[corner]:
-            print(f"{corner}: load {load:.1f} fF  t0 = {t0 * 1e12:.1f} ps  k = {slope * 1e12 * 1e6:.0f} ps*uA")
-
-    if "tt" in tt_tables and len(tt_tables) == 2:
-        plot_gmid(tt_tables)
-    plot_delays(delays, fits)
+    try:
+        build(arguments)
+    except (TableError, WaveformError, KeyError) as error:
+        print(f"tables: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
