@@ -57,6 +57,17 @@ Sampler, reference and clock driver
 - ``resolve_ps`` moved with the time step (343 ps with a 100 ps limit against
   328 ps at 10 ps). The sampler bench times its decisions with a 20 ps limit.
 
+- Under 20 fixed-seed mismatch samples at tt, ``dnl`` gives 0.40 to 3.21 LSB
+  against the 0.5 LSB limit, while the tap delays alone give at most 0.07 LSB.
+  The samplers' thresholds spread by 5 to 26 ps rms within a sample. The
+  double-tail latch integrates slowly through its long low-threshold pair, so
+  the threshold mismatch of the release devices, and the delay mismatch of the
+  two minimum local clock inverters, move its decision time. This stays open.
+  A StrongARM with a low-threshold pair was tried here: it decided every rail
+  and 10 mV case right at the three corners when the tap was stiff, but its
+  kickback pulled a 1 kOhm tap down by about 30 mV and flipped the 10 mV
+  decisions.
+
 Edge conditioner
 ----------------
 

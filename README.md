@@ -39,7 +39,50 @@ fine (35 to 70 ps) and coarse (four times fine) without trim.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with estimated wire loads and no
+extraction, run one bench at one corner with `signoff sim` on this revision of
+the design. The limit column holds the specification's limit or, for the rows
+marked project, the design's own.
+
+| Row | Bench figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| lsb_fine | `line.lsb_fine_ps` | 35 to 70 ps | 47.0 | 54.9 | 43.3 |
+| range_ratio | `line.range_ratio` | 3.4 to 4.6 | 3.90 | 4.14 | 4.09 |
+| full_scale_lsb | `line.full_scale_lsb` | at least 31 | 31 | 31 | 31 |
+| full_scale_ns | `line.full_scale_ns` | at least 1.05 ns | 1.46 | 1.70 | 1.34 |
+| coarse_line (project) | `line.coarse_line_ns` | at most 8.5 ns | 6.17 | 7.71 | 5.88 |
+| function_typical, function_corners | `convert.code_errors` | 0 | 0 | 0 | 0 |
+| transfer_fine_error | `transfer_fine.max_error_lsb` | at most 1 LSB | 0.52 | 0.52 | 0.47 |
+| transfer_fine_monotonic | `transfer_fine.reversals` | 0 | 0 | 0 | 0 |
+| code_offset_fine (reported) | `transfer_fine.code_offset_lsb` | none | 4.51 | 4.68 | 4.24 |
+| transfer_coarse_error | `transfer_coarse.max_error_lsb` | at most 1 LSB | 0.53 * | 0.47 | 0.48 |
+| transfer_coarse_monotonic | `transfer_coarse.reversals` | 0 | 0 * | 0 | 0 |
+| code_offset_coarse (reported) | `transfer_coarse.code_offset_lsb` | none | 0.54 * | 0.39 | 0.34 |
+| energy | `energy.energy_pj` | at most 20 pJ, tt | 9.83 | | |
+| dnl_fine | `dnl.dnl_max_lsb`, 20 mismatch samples | at most 0.5 LSB, tt | 3.21 (missed) | | |
+| jitter (stretch, estimate) | `jitter.jitter_lsb_rms` | at most 0.2 LSB | 0.097 | 0.094 | 0.086 |
+| sampler_resolve (project) | `sampler.resolve_ps` | at most 500 ps | 341 | 439 | 270 |
+| sampler_decisions (project) | `decisions.decision_errors` | 0 | 0 | 0 | 0 |
+| conditioner_match (project) | `conditioner.delay_mismatch_ps` | -5 to 5 ps | -0.51 | 0.38 | -0.94 |
+| conditioner_pins (project) | `conditioner.pin_cap_mismatch_pct` | at most 5% | 0.07 | 0.15 | 0.04 |
+
+The figures marked * come from the previous sampler, before its input pair
+moved to low-threshold devices; every other figure is from the present cells.
+`dnl_fine` is missed: the tap delays alone give at most 0.07 LSB of DNL over the
+20 samples, but the samplers' thresholds spread by tens of picoseconds under
+mismatch (`doc/design_notes.rst`). The jitter figure is an estimate from
+`.noise`, because ngspice's devices are silent in a transient. It adds each
+stage's white current noise over its own switching window, and takes all noise
+slower than the walk, flicker included, as common to the whole line, which
+overstates it.
+
+One `transfer_fine` run at tt took 11.8 minutes of one core (`signoff sim`,
+this revision), so that bench may take 24 minutes; `transfer_coarse`, which
+runs longer at ss_cold, may take 30.
+
+The model, the encoder's bench around its reference model and the OpenROAD flow
+are not built yet, so `model_agreement` and the five encoder rows stand in
+`signoff/pending`, with everything else that is not met or not built.
 
 ## Use
 
