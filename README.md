@@ -40,8 +40,8 @@ fine (35 to 70 ps) and coarse (four times fine) without trim.
 ## Results
 
 Every figure below is from the schematic, with estimated wire loads and no
-extraction, run one bench at one corner with `signoff sim` on this revision of
-the design. The limit column holds the specification's limit or, for the rows
+extraction, from the `signoff run` of `.ci/run` on this revision of the design
+(the same figures as `signoff sim` of each bench and corner). The limit column holds the specification's limit or, for the rows
 marked project, the design's own.
 
 | Row | Bench figure | Limit | tt | ss_cold | ff_hot |
@@ -55,9 +55,9 @@ marked project, the design's own.
 | transfer_fine_error | `transfer_fine.max_error_lsb` | at most 1 LSB | 0.52 | 0.52 | 0.47 |
 | transfer_fine_monotonic | `transfer_fine.reversals` | 0 | 0 | 0 | 0 |
 | code_offset_fine (reported) | `transfer_fine.code_offset_lsb` | none | 4.51 | 4.68 | 4.24 |
-| transfer_coarse_error | `transfer_coarse.max_error_lsb` | at most 1 LSB | 0.53 * | 0.47 | 0.48 |
-| transfer_coarse_monotonic | `transfer_coarse.reversals` | 0 | 0 * | 0 | 0 |
-| code_offset_coarse (reported) | `transfer_coarse.code_offset_lsb` | none | 0.54 * | 0.39 | 0.34 |
+| transfer_coarse_error | `transfer_coarse.max_error_lsb` | at most 1 LSB | 0.47 | 0.47 | 0.48 |
+| transfer_coarse_monotonic | `transfer_coarse.reversals` | 0 | 0 | 0 | 0 |
+| code_offset_coarse (reported) | `transfer_coarse.code_offset_lsb` | none | 0.54 | 0.39 | 0.34 |
 | energy | `energy.energy_pj` | at most 20 pJ, tt | 9.83 | | |
 | dnl_fine | `dnl.dnl_max_lsb`, 20 mismatch samples | at most 0.5 LSB, tt | 3.21 (missed) | | |
 | jitter (stretch, estimate) | `jitter.jitter_lsb_rms` | at most 0.2 LSB | 0.097 | 0.094 | 0.086 |
@@ -66,8 +66,6 @@ marked project, the design's own.
 | conditioner_match (project) | `conditioner.delay_mismatch_ps` | -5 to 5 ps | -0.51 | 0.38 | -0.94 |
 | conditioner_pins (project) | `conditioner.pin_cap_mismatch_pct` | at most 5% | 0.07 | 0.15 | 0.04 |
 
-The figures marked * come from the previous sampler, before its input pair
-moved to low-threshold devices; every other figure is from the present cells.
 `dnl_fine` is missed: the tap delays alone give at most 0.07 LSB of DNL over the
 20 samples, but the samplers' thresholds spread by tens of picoseconds under
 mismatch (`doc/design_notes.rst`). The jitter figure is an estimate from
@@ -78,7 +76,9 @@ overstates it.
 
 One `transfer_fine` run at tt took 11.8 minutes of one core (`signoff sim`,
 this revision), so that bench may take 24 minutes; `transfer_coarse`, which
-runs longer at ss_cold, may take 30.
+runs longer at ss_cold, may take 30. The whole of `.ci/run` took 26 minutes on
+this 8-core machine (181 minutes of CPU), from a clean clone with an empty
+HOME, and ended with `SIGNOFF OPEN`.
 
 The model, the encoder's bench around its reference model and the OpenROAD flow
 are not built yet, so `model_agreement` and the five encoder rows stand in
