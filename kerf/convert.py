@@ -30,7 +30,7 @@ def check_conversions(table, vdd, conversions, settle=3e-9,
                       delays=np.arange(-100e-12, 400e-12, 1e-12)):
     """Compare each registered code with the taps as the samplers saw them.
 
-    A StrongARM sampler decides a little after its clock edge, so a conversion
+    A sampler decides a little after its clock edge, so a conversion
     is taken at the clock crossing plus one sampling delay. The delay is the
     one, common to every conversion of the run, that leaves the fewest codes
     wrong. Returns (errors, delays that reach it, records).

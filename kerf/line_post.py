@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
+from kerf.encoder import TAPS
+from kerf.linearity import mean_spacing, monotonic_steps
 from kerf.waveform import WaveformError, crossings, first_crossing, read_wrdata
 
-TAPS = 32
 WALKS = (  # name, rising start edge, samplers evaluating
     ("fine_rise", True, False),
     ("fine_fall", False, False),
@@ -93,8 +94,8 @@ def figures(table):
     fine, _ = results["fine_rise"]
     coarse, _ = results["coarse_rise"]
     spacing = np.diff(fine)
-    lsb_fine = (fine[-1] - fine[0]) / (TAPS - 1)
-    lsb_coarse = (coarse[-1] - coarse[0]) / (TAPS - 1)
+    lsb_fine = mean_spacing(fine)
+    lsb_coarse = mean_spacing(coarse)
     fine_fall, _ = results["fine_fall"]
     evaluating, _ = results["coarse_eval_rise"]
 
@@ -103,11 +104,11 @@ def figures(table):
         "lsb_coarse_ps": lsb_coarse * 1e12,
         "range_ratio": lsb_coarse / lsb_fine,
         "full_scale_ns": (fine[-1] - fine[0]) * 1e9,
-        "full_scale_lsb": int(np.count_nonzero(spacing > 0)),
+        "full_scale_lsb": monotonic_steps(fine),
         "coarse_line_ns": max(results["coarse_eval_rise"][1], results["coarse_eval_fall"][1]) * 1e9,
         "coarse_line_idle_ns": results["coarse_rise"][1] * 1e9,
-        "lsb_fine_fall_ps": (fine_fall[-1] - fine_fall[0]) / (TAPS - 1) * 1e12,
-        "lsb_coarse_eval_ps": (evaluating[-1] - evaluating[0]) / (TAPS - 1) * 1e12,
+        "lsb_fine_fall_ps": mean_spacing(fine_fall) * 1e12,
+        "lsb_coarse_eval_ps": mean_spacing(evaluating) * 1e12,
         "spacing_spread_pct": np.std(spacing) / np.mean(spacing) * 100,
         "spacing_min_ps": spacing.min() * 1e12,
         "spacing_max_ps": spacing.max() * 1e12,
