@@ -258,7 +258,7 @@ end
 
 * THRESHOLD SEARCH
 * The source edge leads the clock pin by the buffer delay, so the bracket is set on the source.
-* A StrongARM decides some 100 to 200 ps after its clock edge, so the bracket reaches 300 ps early.
+* A sampler decides up to about 200 ps after its clock edge, so the bracket reaches 300 ps early.
 let low = taps + start_time - arrival - 300e-12
 let high = taps + start_time - arrival + 60e-12
 let step = 1
