@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix. The
+figures come from ``signoff sim`` runs of the named bench on the schematic, or
+from ``make tables`` where the delay table is named.
 
 Delay line and bias mirror
 --------------------------
