@@ -43,7 +43,9 @@ cw_q7 q7 vss 2f
 cw_q8 q8 vss 2f
 
 .save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8)
-.tran 5p 32n 0 50p
+* A 10 ps step limit resolves the kickback on the 1 kOhm taps. At 50 ps the taps rang by tens
+* of millivolts at the clock edge and two 10 mV decisions at ff_hot came out wrong.
+.tran 5p 32n 0 10p
 
 .control
 run

@@ -186,14 +186,18 @@ let clk_to_q_ps = (tq_swing - tclk) * 1e12
 print clk_to_q_ps
 
 * INPUT CAPACITANCE AND KICKBACK
-meas tran charge_eval integ i(vprobe) from=7.9n to=8.6n
-meas tran charge_reset integ i(vprobe) from=17.9n to=18.6n
-let input_cap_eval_ff = abs(charge_eval) / 0.05 * 1e15
-let input_cap_reset_ff = abs(charge_reset) / 0.05 * 1e15
+* The probe source's current rings from step to step, which meas integ sums unevenly, so the
+* charge is read from the integrated vector.
+let probe_charge = integ(i(vprobe))
+meas tran charge_before_eval find probe_charge at=7.9n
+meas tran charge_after_eval find probe_charge at=8.6n
+meas tran charge_before_reset find probe_charge at=17.9n
+meas tran charge_after_reset find probe_charge at=18.6n
+let input_cap_eval_ff = abs(charge_after_eval - charge_before_eval) / 0.05 * 1e15
+let input_cap_reset_ff = abs(charge_after_reset - charge_before_reset) / 0.05 * 1e15
 print input_cap_eval_ff input_cap_reset_ff
 * Kickback is the largest charge the probe's source returns to hold the input during the
 * decision, and its time shift on a tap slewing 15 mV/ps into 8 fF (120 uA).
-let probe_charge = integ(i(vprobe))
 meas tran charge_start find probe_charge at=20.9n
 let window = (time ge 20.9n) * (time le 21.7n)
 let kickback_fc = vecmax(abs(probe_charge - charge_start) * window) * 1e15
@@ -224,10 +228,11 @@ let energy_hold_fj = -charge_hold * v(vdd)[0] * 1e15
 let clock_energy_pj = -charge_clock * v(vdd)[0] * 1e12
 print energy_fj energy_hold_fj clock_energy_pj
 
-meas tran final_oddlow find v(q_oddlow) at=22.2n
-meas tran final_oddhigh find v(q_oddhigh) at=22.2n
-meas tran final_evenlow find v(q_evenlow) at=22.2n
-meas tran final_evenhigh find v(q_evenhigh) at=22.2n
+* The run's last point can fall just short of 22.2 ns, where find fails (seen at ss_cold).
+meas tran final_oddlow find v(q_oddlow) at=22.1n
+meas tran final_oddhigh find v(q_oddhigh) at=22.1n
+meas tran final_evenlow find v(q_evenlow) at=22.1n
+meas tran final_evenhigh find v(q_evenhigh) at=22.1n
 let decision_errors_10mv = (final_oddlow lt half) + (final_oddhigh gt half) + (final_evenlow gt half) + (final_evenhigh lt half)
 print decision_errors_10mv
 
@@ -245,10 +250,10 @@ alterparam first_evenhigh = $&level
 reset
 tran 1p 22.2n 0 20p
 let half = v(vdd)[0] / 2
-meas tran final_oddlow find v(q_oddlow) at=22.2n
-meas tran final_oddhigh find v(q_oddhigh) at=22.2n
-meas tran final_evenlow find v(q_evenlow) at=22.2n
-meas tran final_evenhigh find v(q_evenhigh) at=22.2n
+meas tran final_oddlow find v(q_oddlow) at=22.1n
+meas tran final_oddhigh find v(q_oddhigh) at=22.1n
+meas tran final_evenlow find v(q_evenlow) at=22.1n
+meas tran final_evenhigh find v(q_evenhigh) at=22.1n
 let decision_errors = (final_oddlow lt half) + (final_oddhigh gt half) + (final_evenlow gt half) + (final_evenhigh lt half)
 print decision_errors
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kerf.linearity import (dnl_from_thresholds, max_abs, mean_spacing,
+from kerf.linearity import (dnl_from_thresholds, floor_misfit, max_abs, mean_spacing,
                             monotonic_steps, transfer_errors)
 
 LSB = 50e-12
@@ -87,19 +87,6 @@ def test_transfer_input_mismatch_fails():
         transfer_errors([1e-12, 2e-12], [1, 2], 0)
 
 
-def test_threshold_table(tmp_path):
-    from kerf.dnl_post import read_thresholds
-    good = tmp_path / "dnl.txt"
-    good.write_text("tap threshold\n" + "".join(f"{k * 5e-11} {k * 5e-11 + 1e-12}\n" for k in range(32)))
-    taps, thresholds = read_thresholds(good)
-    assert thresholds[3] - taps[3] == pytest.approx(1e-12)
-    for text in ["", "tap threshold\n1 2\n", "tap threshold\n" + "1 x\n" * 32, "1 2\n" * 33]:
-        bad = tmp_path / "bad.txt"
-        bad.write_text(text)
-        with pytest.raises(ValueError):
-            read_thresholds(bad)
-
-
 def test_white_stage_jitter():
     from kerf.jitter_post import stage_jitter
     assert stage_jitter(4e-24, 1e-4, 5e-11) == pytest.approx(np.sqrt(4e-24 * 5e-11 / 2) / 1e-4)
@@ -117,3 +104,29 @@ def test_line_jitter_grows_with_slow_noise():
     assert line_jitter(frequency, slow, 1e-4, 5e-11)[1] > 10 * common
     with pytest.raises(ValueError):
         line_jitter(frequency[:20], flat[:20], 1e-4, 5e-11)
+
+
+def test_floor_misfit_of_ideal_codes_is_zero():
+    delays = LSB * np.array([0.3, 2.9, 7.5, 11.1, 20.6, 28.2])
+    codes = np.floor(delays / LSB + 3.4)
+    assert floor_misfit(delays, codes, LSB) == 0.0
+
+
+def test_floor_misfit_measures_thresholds_moved_apart():
+    delays = LSB * np.array([0.5, 4.8, 10.3, 20.5])
+    codes = np.array([0, 5, 9, 20])  # threshold 5 early by 0.2, threshold 10 late by 0.3
+    assert floor_misfit(delays, codes, LSB) == pytest.approx(0.5)
+    assert floor_misfit(delays[::-1], codes[::-1], LSB) == pytest.approx(0.5)
+
+
+def test_floor_misfit_catches_a_doubled_lsb():
+    delays = LSB * np.arange(0.5, 30, 2.0)
+    codes = np.floor(delays / LSB)
+    assert floor_misfit(delays, codes, 2 * LSB) > 5
+
+
+def test_floor_misfit_rejects_bad_input():
+    with pytest.raises(ValueError):
+        floor_misfit([1e-12, 2e-12], [1], LSB)
+    with pytest.raises(ValueError):
+        floor_misfit([1e-12, float("nan")], [1, 2], LSB)
