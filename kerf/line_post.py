@@ -72,11 +72,16 @@ def settling(table, level):
     return errors, changes
 
 
-def figures(table):
+def supply_level(table):
+    """Half the supply, the level at which every tap is timed."""
     vdd = float(np.median(table["v(vdd)"]))
     if not 1.0 < vdd < 2.5:
         raise LineError(f"supply reads {vdd:.3g} V")
-    level = vdd / 2
+    return vdd / 2
+
+
+def figures(table):
+    level = supply_level(table)
     edges = start_edges(table, level)
     errors, changes = settling(table, level)
     if not changes[0] < edges[2] or not edges[-1] < changes[1]:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kerf.line_post import LineError, tap_direction, walk
+from kerf.line_post import LineError, supply_level, tap_direction, walk
 from kerf.waveform import WaveformError
 
 VDD = 1.8
@@ -54,3 +54,10 @@ def test_empty_window_fails():
     table, _ = walk_table(True)
     with pytest.raises(LineError):
         walk(table, VDD / 2, 5e-9, 6e-9, True)
+
+
+def test_supply_level():
+    time = np.arange(0, 1e-9, 1e-12)
+    assert supply_level({"time": time, "v(vdd)": np.full(time.size, 1.71)}) == pytest.approx(0.855)
+    with pytest.raises(LineError):
+        supply_level({"time": time, "v(vdd)": np.zeros(time.size)})

@@ -1,0 +1,165 @@
+* kerf-tdc line and mirror walks from the operating point of each range
+
+* SUPPLIES AND BIAS
+* The kit buffers run from their own supply, so vsupply carries the line, mirror and samplers.
+vsupply vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+vground vss 0 0
+ibias vdd ibias_pin 20u
+rbias vdd ibias_pin 5meg
+cbias vdd ibias_pin 1p
+
+* SCHEDULE
+* Each range starts from its own operating point, so the bias is settled and no range change is
+* simulated. The fine run has one rising walk with the samplers idle. The coarse run has an idle
+* rising walk, then the sampler clock rises and a falling and a rising walk follow with the
+* samplers evaluating. Each coarse walk gets 12 ns, room for a line well past its 8.5 ns limit.
+.param range_level=0
+.param t_walk=1n t_clock=12n t_eval_fall=13n t_eval_rise=25n
+.param t_fine_stop=4n t_coarse_stop=37n edge=50p
+.csparam t_fine_stop={t_fine_stop}
+.csparam t_coarse_stop={t_coarse_stop}
+vstart_src start_src 0 pwl(0 0 {t_walk} 0 {t_walk+edge} {vdd}
++ {t_eval_fall} {vdd} {t_eval_fall+edge} 0 {t_eval_rise} 0 {t_eval_rise+edge} {vdd})
+vrange_src range_src 0 {range_level*vdd}
+vclock_src clock_src 0 pwl(0 0 {t_clock} 0 {t_clock+edge} {vdd})
+
+* TIME STEP
+* As in the line bench, a tight truncation-error tolerance keeps the steps short while the taps
+* move.
+.option trtol=1
+
+* DRIVERS
+xbuf_start start_src vss vss vdd_bench vdd_bench start sky130_fd_sc_hd__buf_4
+xbuf_range range_src vss vss vdd_bench vdd_bench range sky130_fd_sc_hd__buf_2
+xbuf_clock clock_src vss vss vdd_bench vdd_bench clock_in sky130_fd_sc_hd__buf_4
+xclock clock_in sclk vdd vss clock_driver
+
+* LINE AND REFERENCE
+xline start ibias_pin range d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 vdd vss tdc_line
+xreference vref vdd vss vref
+
+* SAMPLERS
+* Even taps fall as a rising edge passes, so their samplers take vref on the positive input.
+xs1 sclk d1 vref q1 qb1 vdd vss strongarm_ff
+xs2 sclk vref d2 q2 qb2 vdd vss strongarm_ff
+xs3 sclk d3 vref q3 qb3 vdd vss strongarm_ff
+xs4 sclk vref d4 q4 qb4 vdd vss strongarm_ff
+xs5 sclk d5 vref q5 qb5 vdd vss strongarm_ff
+xs6 sclk vref d6 q6 qb6 vdd vss strongarm_ff
+xs7 sclk d7 vref q7 qb7 vdd vss strongarm_ff
+xs8 sclk vref d8 q8 qb8 vdd vss strongarm_ff
+xs9 sclk d9 vref q9 qb9 vdd vss strongarm_ff
+xs10 sclk vref d10 q10 qb10 vdd vss strongarm_ff
+xs11 sclk d11 vref q11 qb11 vdd vss strongarm_ff
+xs12 sclk vref d12 q12 qb12 vdd vss strongarm_ff
+xs13 sclk d13 vref q13 qb13 vdd vss strongarm_ff
+xs14 sclk vref d14 q14 qb14 vdd vss strongarm_ff
+xs15 sclk d15 vref q15 qb15 vdd vss strongarm_ff
+xs16 sclk vref d16 q16 qb16 vdd vss strongarm_ff
+xs17 sclk d17 vref q17 qb17 vdd vss strongarm_ff
+xs18 sclk vref d18 q18 qb18 vdd vss strongarm_ff
+xs19 sclk d19 vref q19 qb19 vdd vss strongarm_ff
+xs20 sclk vref d20 q20 qb20 vdd vss strongarm_ff
+xs21 sclk d21 vref q21 qb21 vdd vss strongarm_ff
+xs22 sclk vref d22 q22 qb22 vdd vss strongarm_ff
+xs23 sclk d23 vref q23 qb23 vdd vss strongarm_ff
+xs24 sclk vref d24 q24 qb24 vdd vss strongarm_ff
+xs25 sclk d25 vref q25 qb25 vdd vss strongarm_ff
+xs26 sclk vref d26 q26 qb26 vdd vss strongarm_ff
+xs27 sclk d27 vref q27 qb27 vdd vss strongarm_ff
+xs28 sclk vref d28 q28 qb28 vdd vss strongarm_ff
+xs29 sclk d29 vref q29 qb29 vdd vss strongarm_ff
+xs30 sclk vref d30 q30 qb30 vdd vss strongarm_ff
+xs31 sclk d31 vref q31 qb31 vdd vss strongarm_ff
+xs32 sclk vref d32 q32 qb32 vdd vss strongarm_ff
+
+* WIRES
+* Tap wires to the samplers, about 5 um of metal 2 each.
+cw_d1 d1 vss 1f
+cw_d2 d2 vss 1f
+cw_d3 d3 vss 1f
+cw_d4 d4 vss 1f
+cw_d5 d5 vss 1f
+cw_d6 d6 vss 1f
+cw_d7 d7 vss 1f
+cw_d8 d8 vss 1f
+cw_d9 d9 vss 1f
+cw_d10 d10 vss 1f
+cw_d11 d11 vss 1f
+cw_d12 d12 vss 1f
+cw_d13 d13 vss 1f
+cw_d14 d14 vss 1f
+cw_d15 d15 vss 1f
+cw_d16 d16 vss 1f
+cw_d17 d17 vss 1f
+cw_d18 d18 vss 1f
+cw_d19 d19 vss 1f
+cw_d20 d20 vss 1f
+cw_d21 d21 vss 1f
+cw_d22 d22 vss 1f
+cw_d23 d23 vss 1f
+cw_d24 d24 vss 1f
+cw_d25 d25 vss 1f
+cw_d26 d26 vss 1f
+cw_d27 d27 vss 1f
+cw_d28 d28 vss 1f
+cw_d29 d29 vss 1f
+cw_d30 d30 vss 1f
+cw_d31 d31 vss 1f
+cw_d32 d32 vss 1f
+cw_start start vss 2f
+cw_sclk sclk vss 32f
+cw_vref vref vss 20f
+* Sampler outputs to the encoder, about 10 um each.
+cw_q1 q1 vss 2f
+cw_q2 q2 vss 2f
+cw_q3 q3 vss 2f
+cw_q4 q4 vss 2f
+cw_q5 q5 vss 2f
+cw_q6 q6 vss 2f
+cw_q7 q7 vss 2f
+cw_q8 q8 vss 2f
+cw_q9 q9 vss 2f
+cw_q10 q10 vss 2f
+cw_q11 q11 vss 2f
+cw_q12 q12 vss 2f
+cw_q13 q13 vss 2f
+cw_q14 q14 vss 2f
+cw_q15 q15 vss 2f
+cw_q16 q16 vss 2f
+cw_q17 q17 vss 2f
+cw_q18 q18 vss 2f
+cw_q19 q19 vss 2f
+cw_q20 q20 vss 2f
+cw_q21 q21 vss 2f
+cw_q22 q22 vss 2f
+cw_q23 q23 vss 2f
+cw_q24 q24 vss 2f
+cw_q25 q25 vss 2f
+cw_q26 q26 vss 2f
+cw_q27 q27 vss 2f
+cw_q28 q28 vss 2f
+cw_q29 q29 vss 2f
+cw_q30 q30 vss 2f
+cw_q31 q31 vss 2f
+cw_q32 q32 vss 2f
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(vdd) v(start) v(range) v(sclk) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(xline.dend) v(xline.vbn) v(xline.vbp)
+
+* FINE
+tran 10p $&t_fine_stop 0 1n
+wrdata walk_fine.txt v(vdd) v(start) v(range) v(sclk) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(xline.dend) v(xline.vbn) v(xline.vbp)
+
+* COARSE
+alterparam range_level=1
+reset
+tran 10p $&t_coarse_stop 0 1n
+wrdata walk_coarse.txt v(vdd) v(start) v(range) v(sclk) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(xline.dend) v(xline.vbn) v(xline.vbp)
+.endc
+
+.end
