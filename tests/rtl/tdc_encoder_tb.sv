@@ -61,11 +61,14 @@ module tdc_encoder_tb;
     end
   endtask
 
+  // Icarus 13.0 evaluates $isunknown of a concatenation wrongly, so each bit is tested alone.
   task automatic count_unknowns(input string name);
+    int unknowns = 0;
     for (int i = 0; i < 5; i++)
-      if ($isunknown(code[i])) reset_unknowns++;
-    if ($isunknown(over)) reset_unknowns++;
-    if ($isunknown({code, over})) begin
+      if ($isunknown(code[i])) unknowns++;
+    if ($isunknown(over)) unknowns++;
+    reset_unknowns += unknowns;
+    if (unknowns != 0) begin
       failed++;
       $display("FAIL %s at %0t: code %b over %b", name, $time, code, over);
     end else begin
