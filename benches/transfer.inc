@@ -66,17 +66,22 @@ let low = vector(4)
 let high = vector(4)
 let aperture = 0
 let low_point = 0
-let step = 0
+let width = 0
+let stratum = 0
 let j = 0
 let k = 0
 let n = 0
 let count = 0
 compose order values 8 9 10 11 12 13 14 15 0 1 2 3 4 5 6 7
+* Each of 16 equal strata between the two transitions takes one point, at the base-2
+* van der Corput fraction of its index. A stratum is 29/16 LSB wide, so the points fall at
+* both parities and at phases spread over the whole code, in no order along the line.
+compose spread values 0 0.5 0.25 0.75 0.125 0.625 0.375 0.875 0.0625 0.5625 0.3125 0.8125 0.1875 0.6875 0.4375 0.9375
 
 * PLAN
 * A first walk gives the tap spacing and the stop path's insertion delay. Four probes a quarter
 * LSB apart near mid-scale then find the samplers' own sampling delay, so that the 16 stop delays
-* can sit 0.5 LSB inside the 0-to-1 and 30-to-31 transitions.
+* can lie between points 0.5 LSB inside the 0-to-1 and 30-to-31 transitions.
 tran 5p 25n 0 1n
 meas tran t_ref when v(ref)=$&half rise=1
 meas tran t_fb when v(fb)=$&half rise=1
@@ -115,10 +120,11 @@ end
 let aperture = (vecmax(low) + vecmin(high))/2
 let low_point = first + lsb/2 - insertion - aperture
 let high_point = first + 30*lsb - lsb/2 - insertion - aperture
-let step = (high_point - low_point)/15
+let width = (high_point - low_point)/16
 let n = 1
 while n le 16
-  let point = low_point + order[n - 1]*step
+  let stratum = order[n - 1]
+  let point = low_point + (stratum + spread[stratum])*width
   alterparam dt$&n = $&point
   let n = n + 1
 end

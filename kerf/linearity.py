@@ -61,3 +61,19 @@ def transfer_errors(delays, codes, lsb):
     order = np.argsort(delays, kind="stable")
     reversals = int(np.count_nonzero(np.diff(codes[order]) < 0))
     return offset, error, reversals
+
+
+def floor_misfit(delays, codes, lsb):
+    """How far, in LSB, the codes are from floor(delay / lsb + c) for any one offset c.
+
+    Code k puts c in [k - x, k + 1 - x) with x = delay / lsb. Zero means that one offset fits
+    every code, so an error under the mean-residual definition is quantization alone.
+    """
+    delays = _vector(delays, "stop delays", 2)
+    codes = _vector(codes, "codes", 2)
+    if delays.shape != codes.shape:
+        raise ValueError("one code for each stop delay")
+    if not lsb > 0:
+        raise ValueError("LSB must be positive")
+    position = delays / lsb
+    return float(max(np.max(codes - position) - np.min(codes + 1 - position), 0.0))

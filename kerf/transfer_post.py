@@ -5,7 +5,7 @@ import sys
 
 from .convert import read_code
 from .encoder import TAPS
-from .linearity import mean_spacing, transfer_errors
+from .linearity import floor_misfit, mean_spacing, transfer_errors
 from .waveform import WaveformError, crossings, first_crossing, read_wrdata
 
 CONVERSIONS = 16
@@ -43,6 +43,7 @@ def main():
         table = read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "transfer.txt"))
         lsb, delays, codes = measure(table, vdd / 2)
         offset, error, reversals = transfer_errors(delays, codes, lsb)
+        misfit = floor_misfit(delays, codes, lsb)
     except (WaveformError, ValueError) as failure:
         print(f"transfer: {failure}", file=sys.stderr)
         return 1
@@ -50,6 +51,7 @@ def main():
         print(f"point delay_ps={delay * 1e12:.2f} code={code} ideal={delay / lsb + offset:.2f}")
     print(f"walk_lsb_ps = {lsb * 1e12:.3f}")
     print(f"code_offset_lsb = {offset:.3f}")
+    print(f"floor_misfit_lsb = {misfit:.3f}")
     print(f"max_error_lsb = {error:.3f}")
     print(f"reversals = {reversals}")
     return 0
