@@ -1,0 +1,62 @@
+"""Core-minutes of each bench in the signoff run folders, for the README's CPU table.
+
+Every run is one single-threaded simulator, so the time from its deck being written to its
+log's last line is taken as its CPU time. That holds while no more runs start than there are
+cores, as signoff arranges.
+"""
+
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+
+def run_minutes(log):
+    deck = log.with_name("run.sp")
+    if not deck.is_file():
+        raise ValueError(f"{log}: no run.sp beside it")
+    return max(log.stat().st_mtime - deck.stat().st_mtime, 0.0) / 60
+
+
+def bench_of(log, root):
+    """The bench folder's name, prefixed by the fault's where a planted fault ran it."""
+    parts = log.relative_to(root).parts
+    if "spec" not in parts:
+        raise ValueError(f"{log}: not under a spec folder")
+    at = parts.index("spec")
+    if at + 2 >= len(parts):
+        raise ValueError(f"{log}: no bench folder")
+    prefix = "/".join(parts[:at])
+    return f"{prefix}:{parts[at + 1]}" if prefix else parts[at + 1]
+
+
+def table(root):
+    minutes, runs = defaultdict(float), defaultdict(int)
+    for log in sorted(Path(root).rglob("run.log")):
+        name = bench_of(log, Path(root))
+        minutes[name] += run_minutes(log)
+        runs[name] += 1
+    if not minutes:
+        raise ValueError(f"{root}: no runs found")
+    return minutes, runs
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: cpu_table.py SIGNOFF_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        minutes, runs = table(argv[0])
+    except (OSError, ValueError) as error:
+        print(f"cpu_table: {error}", file=sys.stderr)
+        return 1
+    print("| Bench | Runs | Core-minutes |")
+    print("|---|---|---|")
+    for name in sorted(minutes, key=minutes.get, reverse=True):
+        print(f"| {name} | {runs[name]} | {minutes[name]:.1f} |")
+    print(f"| all | {sum(runs.values())} | {sum(minutes.values()):.1f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
