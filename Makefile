@@ -1,10 +1,12 @@
 SIGNOFF_CONFIG := signoff/kerf_tdc.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSING_CORNERS := ss_hot ff_cold ff_hot_low sf fs tt_rc_high tt_rc_low
 BASE_PYTHON ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup tools tables netlist rtl-test pytest convert check signoff pending clean
+.PHONY: setup tools tables netlist layout extract rtl-test pytest convert check signoff crossings pending clean
 
 setup: tools $(VENV)/.installed
 
@@ -24,6 +26,14 @@ tables: setup
 
 netlist: build/netlist/tdc_encoder.spice
 
+layout: $(VENV)/.installed
+	$(PYTHON) layout/tdc_line.py
+
+# Magic's netlist of the drawn line, then its fingers merged into the netlist that is simulated
+extract: layout
+	signoff extract signoff/tdc_line.toml tdc_line -D extracted= --to build/magic
+	$(PYTHON) layout/merge_fingers.py build/magic/tdc_line.spice build/extracted/tdc_line_nf.spice
+
 build/netlist/tdc_encoder.spice: rtl/tdc_encoder.sv scripts/encoder_netlist.sh scripts/encoder_cdl.tcl
 	sh scripts/encoder_netlist.sh
 
@@ -33,11 +43,20 @@ rtl-test:
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-convert: setup netlist
+convert: setup netlist extract
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
 
-signoff: setup netlist
-	signoff run $(SIGNOFF_CONFIG)
+# Every configuration runs, and the first failure is reported after all have run.
+signoff: setup netlist extract
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# The blocks' shortest benches at the crossing corners, outside CI (doc/crossings.rst)
+crossings: setup netlist extract
+	@for corner in $(CROSSING_CORNERS); do \
+	  signoff sim crossings/kerf_tdc.toml walk sampler decisions conditioner --corner $$corner --samples 0 -j 4 \
+	    --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) scripts/crossings.py
 
 pending:
 	@echo "signoff/pending:"

@@ -75,7 +75,7 @@ xs31 sclk d31 vref q31 qb31 vdd vss strongarm_ff
 xs32 sclk vref d32 q32 qb32 vdd vss strongarm_ff
 
 * WIRES
-* Tap wires to the samplers, about 5 um of metal 2 each.
+* Tap wires from the line's pins to the samplers, about 5 um of metal 2 each.
 cw_d1 d1 vss 1f
 cw_d2 d2 vss 1f
 cw_d3 d3 vss 1f

@@ -46,8 +46,9 @@ xs32 sclk vref d32 q32 qb32 vdd vss strongarm_ff
 * ENCODER
 xencoder stop rst_n q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 code0 code1 code2 code3 code4 over vdd vss tdc_encoder
 
-* WIRES OF THE LINE
-* Tap wires to the samplers, about 5 um of metal 2 each.
+* WIRES FROM THE LINE
+* The line's own wiring is in its extracted netlist. These are the tap wires from its pins, at the
+* drawn 10.2 um pitch, to samplers placed below them, about 5 um of metal 2 each.
 cw_d1 d1 vss 1f
 cw_d2 d2 vss 1f
 cw_d3 d3 vss 1f
