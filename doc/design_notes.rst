@@ -32,6 +32,73 @@ Delay line and bias mirror
   shifts against the NMOS, which gives an odd/even tap spacing spread of 8 to
   10% (0.4% at tt). It is left in, because it belongs to the stage, and it
   shows as about 0.1 LSB of odd/even DNL at those corners.
+- Over 20 mismatch samples at tt the first mirror spread the fine LSB by σ
+  7.5% and the range ratio by 7.4%. The 2-unit diode mismatches by about 20 mV
+  of threshold in the kit model, and its 25 coarse units ran at 0.8 uA each in
+  weak inversion. A front mirror of long devices now multiplies the pin's
+  20 uA, and the unit diodes (7 fine, 79 coarse NMOS units, twice as many
+  PMOS) run at the line's current density. ``walk`` gives σ of about 2% for
+  both LSBs and the ratio (10 samples at each corner, schematic line).
+- The kit scales a device's corner shift and its mismatch with the instance's
+  total W and W × L. At ss_cold, 1 uA into units of 1, 2, 9 and 40 fingers gave
+  Vgs of 0.944, 0.926, 0.914 and 0.912 V, so the first cut's small diode moved
+  more than the line and sped it up there. With large diodes the ratio rose
+  0.5 to 0.7 at ss_cold and the coarse line reached 8.85 ns. The front
+  mirror's input finger is short (L 0.5 against 2 um at the outputs), which
+  gives about 10% more current at ss_cold and 5% less at ff_hot.
+- A full NMOS replica feeding the PMOS diode put the ff_hot ratio 0.75 below
+  ss_cold, and a fixed front-mirror current put it 0.25 above. About 40% of the
+  PMOS diode current now comes from the replica and the rest from the front
+  mirror.
+- The PMOS gate switch of the coarse PMOS units could not pass ``vbp``
+  (0.81 V) at ss_cold, so ``vbp`` was 15 mV off 80 ns after a range change and
+  the coarse LSB read 149 ps. An NMOS in parallel makes it a transmission
+  gate. Only ``line`` sees this, because ``walk`` starts from the operating
+  point.
+
+- On the drawn line, 72% of the 66.2 ps fine LSB at tt was the unstarved
+  inverter driving the drawn tap (47.8 ps with the starve gates tied to the
+  rails), so no starving current could bring it to 47 ps. The inverter is now
+  6/2.4 um (was 4/1.6), and the starves 120 PMOS and 60 NMOS units (was 80 and
+  40). Fewer diode units alone (7 to 4) gained little, because the starves left
+  saturation at the higher current per unit. The fine LSB is now about 93%
+  unstarved, so it spreads over corners like plain logic (ss_cold over ff_hot
+  1.57), and the mirror sets the coarse LSB and the ratio.
+- A 4-unit fine PMOS diode left ``vbp`` 1.8 mV from its final value 80 ns
+  after the change to fine, because its gm was too low for about 3 pF of starve
+  gates. With 6 units it is 0.28 to 0.83 mV at tt and ss_cold but 1.007 mV at
+  ff_hot, a slow tail of about 13 ns on both bias nodes. Eight units give
+  0.30 to 0.81 mV at the three corners but lower the tt range ratio by 1.1%,
+  which the ratio row at the mean − 3σ cannot spare. The 1 mV budget is
+  therefore missed by 7 uV at ff_hot (``line``, extracted); no row holds it.
+- With 69 coarse NMOS units at 1.5 uA each, in weak to moderate inversion, the
+  coarse LSB spread by σ 3 to 4% and the walk rows failed the range ratio at tt
+  and ss_cold and the coarse line at ss_cold. The coarse mirror now runs at
+  twice the current on twice the units (138 NMOS diode, 62 replica and 252 PMOS
+  diode units), fed by front-mirror outputs that are switched in at their drains
+  in coarse alone, so the fine mode and its energy are unchanged. σ fell to 2.5
+  to 2.9%. Gates switched onto the pin would share charge that only its 20 uA
+  can restore, so the switches sit in the drains.
+- The coarse LSB's σ stays above 2% because of the front mirror's input
+  (``xfin``) and PMOS pair. A larger ``xfin`` at the same W/L pulled the pin
+  from 0.68 to 0.63 V and put the ratio at 5.58 at tt, and a larger front PMOS
+  pair slowed the settling at ff_hot to 1.18 mV. The walk rows are met with
+  little margin: the ratio at the mean − 3σ is 3.408 at tt and the coarse line
+  at the mean + 3σ is 8.489 ns at ss_cold (10 samples each).
+- Unit counts do not set exact ratios at ss_cold, because the kit's corner
+  shift depends on the instance size: in coarse at ss_cold a 3-unit diode
+  carried 1.28 uA a unit while a 62-unit one carried 1.51 uA at the same gate
+  voltage.
+
+- The crossing runs (``doc/crossings.rst``) put the walk's range ratio at 2.98
+  at ss, 1.71 V and 85 C and at 5.03 at ff, 1.89 V and -40 C, outside 3.4 to
+  4.6, while the three CI corners, which pair slow with cold and fast with hot,
+  hold 3.70 to 3.94. Since the drawn tap made the fine LSB mostly the
+  unstarved inverter delay, the fine LSB follows temperature like logic, while
+  the coarse LSB is set by the mirrored bench current. Both crossings stay
+  listed in ``signoff/pending``. A fine mode that is again mostly starved, with
+  less tap wiring or a stronger inverter and more current, would bring the two
+  LSBs back under one current.
 
 Sampler, reference and clock driver
 -----------------------------------
@@ -58,17 +125,38 @@ Sampler, reference and clock driver
   corner. The old sampler gives two errors there at ss_cold.
 - ``resolve_ps`` moved with the time step (343 ps with a 100 ps limit against
   328 ps at 10 ps). The sampler bench times its decisions with a 20 ps limit.
+- The double-tail sampler of the first cut turned small device mismatch into
+  time. Under 20 fixed-seed samples at tt, ``dnl`` gave 0.40 to 3.21 LSB, with
+  the samplers' thresholds spread 7 to 10 ps rms within a sample and the odd
+  and even means 8.5 ps apart (attempt 1 at ``dnl_fine``). The sampler is now a
+  StrongARM with an SR latch (attempt 2).
+- A StrongARM with a standard input pair never resolved at ss_cold. The
+  nfet_01v8_lvt pair at L = 0.15 um passes about 3.5 times the current of
+  nfet_01v8 at vref there.
+- With the tail node left floating, it held vdd less a threshold after a tap
+  at vdd, and vref less a threshold after a tap at vss, so odd and even
+  samplers started from different states. The tail node is now precharged to
+  vdd.
+- Tail precharge with a 2 um pair kicked 2 fC per sampler, so the 32 samplers
+  stepped vref by -19 mV and flipped 10 mV decisions at tt. Kickback dummies
+  clocked from ``clk`` cancel too early and left a 9 to 18 mV tap offset behind
+  1 kOhm. Dummies driven by the inverted tail node hold it to ±3.2 mV. Their
+  width window is narrow: 0.5 um fails ``decisions`` at ff_hot and 0.7 um at
+  tt, and 0.6 um passes at the three corners.
+- A slow integration turns the tap's common-mode slope, rising for odd taps
+  and falling for even ones, into timing. With a 1 um tail the odd and even
+  means were about 20 ps apart. A 2.5 um tail with minimum low-threshold
+  cross-coupled NMOS brings the gap to 3.6 ps nominal and 1.1 to 5.3 ps over
+  the 20 samples, so the 3 ps budget is met in 8 of 20. ``dnl_fine`` is met
+  with 0.15 to 0.35 LSB all the same (schematic line).
+- A NOR SR latch with series PMOS cost about 200 ps at ss_cold. NMOS set and
+  reset devices into cross-coupled inverters replaced it.
+- The StrongARM puts 3.8 um of gate per sampler on the spine against 1.7 um
+  before, so the spine's edge at a sampler grew from 42 to 65 ps at tt and to
+  77 ps at ss_cold. The clock driver's last three stages were widened about
+  1.5 to 2 times, which brings the edge to 49 to 56 ps over the three corners
+  (``sampler.clock_edge_ps``, now a project row).
 
-- Under 20 fixed-seed mismatch samples at tt, ``dnl`` gives 0.40 to 3.21 LSB
-  against the 0.5 LSB limit, while the tap delays alone give at most 0.07 LSB.
-  The samplers' thresholds spread by 5 to 26 ps rms within a sample. The
-  double-tail latch integrates slowly through its long low-threshold pair, so
-  the threshold mismatch of the release devices, and the delay mismatch of the
-  two minimum local clock inverters, move its decision time. This stays open.
-  A StrongARM with a low-threshold pair was tried here: it decided every rail
-  and 10 mV case right at the three corners when the tap was stiff, but its
-  kickback pulled a 1 kOhm tap down by about 30 mV and flipped the 10 mV
-  decisions.
 
 Edge conditioner
 ----------------
@@ -86,11 +174,78 @@ Encoder
 - In Icarus, ``rst_n`` given 0 in its declaration never fired the asynchronous
   reset, because there was no edge. The test bench now drives it from x to 0
   at time 0.
+- Icarus 13.0 evaluated ``$isunknown({code, over})`` as 1 for known values,
+  and a ``$display`` of it placed before its ``if`` changed the result. The
+  reset test tests each output bit alone.
 - Yosys ``check -assert`` failed until the kit Liberty was read with
   ``read_liberty -lib``, because it did not know the cells' pin directions.
 
+Layout of the line and mirror
+-----------------------------
+
+- The gate contact first had 0.05 and 0.08 um of poly around it (licon.8a).
+  The gate bar is now 0.33 um tall, with 0.08 um on both sides.
+- A poly contact sat 0.21 um from p-diffusion (licon.9, psdm.5a). The gate
+  contacts moved to 0.235 um.
+- On the 0.42 um and 2 um fingers the source strap's li overhang came within
+  0.17 um of the gate pad (li.3). The contacts are inset 0.105 um and the pads
+  start 0.145 um off the diffusion.
+- Overlapping mcons formed where the inverter's contact columns were offset
+  from the starve drains on a shared line (ct.1_b). The inverter starts one
+  finger pitch in, so the columns coincide.
+- NMOS and PMOS met2 stubs of the mirror collided, because the two rows are
+  placed in x independently. They go to separate low and high met3 track sets.
+- Met3 of another net must stay 1.2 um from a MIM bottom plate (capm.2b_a).
+  The ``vbp`` track ran into the plate of the ``vbp`` capacitor, and the top
+  plate of the ``vbn`` capacitor reached the ``vbn`` track under it.
+- Magic writes one transistor for each drawn finger, 4,817 in all, against
+  160 instances in the schematic, and the line bench took 234 to 294 s of one
+  core against 17 to 24 s. ``make extract`` merges each device's parallel
+  fingers into one multi-finger instance and keeps every capacitor, which the
+  configurations simulate through their ``extracted`` key. The merged netlist
+  gave LSBs within 1% of the per-finger one (fine 75.4 against 74.7 ps,
+  coarse 302.4 against 300.9 ps, an intermediate mirror at tt). It also keeps
+  the kit's corner and mismatch scaling by each device's whole W and W × L, as
+  the schematic has it.
+- Each drawn tap carries about 5.4 fF of wiring (1.6 fF to vss, 0.9 fF to vdd,
+  0.75 fF to the next cell's starve node, 0.43 fF to each neighbouring tap and
+  0.3 fF to ``vbn``), against the 1 fF that the schematic was sized with. The
+  edge travels one 10.2 um slice a stage and each tap crosses the 7.3 um NMOS
+  half to leave the block. The extracted line was 46% slower than the
+  schematic (66.2 ps fine and 9.07 ns of coarse line at tt). Moving the
+  inverters' gate bars to their source side and the source lines 0.42 um off
+  the input lines cut the tap wiring from 6.2 to 5.4 fF.
+
 Benches
 -------
+
+- In ``dnl``, a sampler that never flipped inside its search bracket returned
+  the bracket's end as its threshold (sample 9, tap 24, +58 ps against a
+  bracket ending at +60 ps). A threshold within one search step of either end
+  now fails the run.
+- The ``dnl`` clocks came from a ``buf_2`` whose edge is not the spine's, and
+  the sampling instant moves with the clock slope. Each sampler clock is now a
+  ramp through RC fitted to the spine's edge at a sampler at tt (within 1 ps at
+  every tenth of the swing). Thirty-two 11-point PWL clocks had given 1,830
+  time points a run against 257 for the idle walk, and the ramp has two
+  breakpoints.
+- A sampler that fires before its tap crosses kicks that tap, and the walk
+  carries the shift down the line. Each threshold is taken against its
+  predecessor's crossing in the same search run plus the idle spacing.
+- The ``sampler`` bench's ``meas integ`` gave 0.02 to 3.4 fF of input
+  capacitance, because the probe source's current rings from step to step. The
+  charge is read from the ``integ()`` vector.
+- ``decisions`` with a 50 ps step limit let the 1 kOhm taps ring by tens of
+  mV and gave 2 false errors at ff_hot. The limit is 10 ps.
+- With 16 stop delays 1.93 LSB apart, the transfer points fell on codes of one
+  parity at a phase drifting 0.07 LSB a step, so an odd/even or slowly varying
+  error could hide in the fixed offset. Each point now lies in its own
+  stratum at a van der Corput fraction. On the schematic line with the first
+  sampler at tt, the 16 new points read 0.49 LSB, and every code equals
+  floor(Δt / LSB + c) for one offset c (``floor_misfit_lsb`` = 0). The
+  remaining error is the quantization that the error's definition keeps: the
+  ideal code Δt / LSB plus the mean residual leaves residuals spread over one
+  LSB, so ±0.5 LSB before any circuit error.
 
 - In the ngspice control language ``>`` and ``<`` redirect output, so a
   comparison written with them silently writes a file. Comparisons are written

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, with
 no simulation. Every finding below held for the plan and changed it. The last
-column names the test or run that now covers it.
+column names the test or run that now covers it. Rows 11 to 15 come from a
+second review of the plan, revised with the figures of the first schematic, and
+rows R1 to R7 from a review of that schematic against its own runs.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +96,94 @@ column names the test or run that now covers it.
        stop-to-sampler-output delay at the fast and slow corners, relative to
        the register clock pin, with the clock tree propagated.
      - ``flow`` (not built yet, listed in ``signoff/pending``)
+   * - 11
+     - The range ratio had no mismatch budget, yet a walk row holds it at
+       ± 3σ. With the 25 coarse diode units in weak inversion its σ was near
+       6%, so ± 18% failed 3.4 to 4.6 at every corner.
+     - high
+     - Budgets for the σ of the coarse LSB (4%) and of the ratio (3%), and a
+       mirror sized against the ratio.
+     - ``walk`` rows at the mean ± 3σ, 10 samples at every corner
+   * - 12
+     - A fine-LSB σ of 4% cannot come from 2 to 9 unit diodes at 20 uA,
+       because more units push them into weak inversion.
+     - high
+     - A front mirror multiplies ``ibias``, so the unit diodes run at the
+       line's current density with more units. Settling stays 1 mV in 80 ns.
+     - ``walk`` rows, ``line`` (``vbn_settle_mv``, ``vbp_settle_mv``),
+       ``energy``
+   * - 13
+     - Ten mismatch samples at three corners, rerun by circuit faults aimed at
+       walk rows, took about 70 CPU-minutes more than the 200 allowed.
+     - high
+     - Circuit faults aim at ``line`` rows, each walk sample starts from its
+       operating point, and CI prints a table of each bench's core-minutes.
+     - CI log of each landing (``scripts/cpu_table.py``)
+   * - 14
+     - The 240 ps coarse ceiling is an idle figure, while the 8.5 ns row has
+       the samplers evaluating, so a part 2σ slow at ss_cold reached 9.1 to
+       9.5 ns.
+     - medium
+     - Coarse ceiling 231 ps, and the walk's coarse line held to 8.5 ns at the
+       mean + 3σ at every corner.
+     - ``walk`` (``coarse_line_ns``), ``line``
+   * - 15
+     - The delay model ``t0 + C (vdd/2) / I`` gives a range ratio of 5 to 5.8
+       with 12.5 units, against 3.9 to 4.1 on transistors.
+     - medium
+     - The model is fitted to the delay tables for each range and corner.
+     - ``make tables``
+   * - R1
+     - The sampler was a double-tail latch, not a StrongARM, and its sampling
+       instant spread 7 to 10 ps rms within a mismatch sample, so ``dnl`` read
+       0.40 to 3.21 LSB.
+     - high
+     - A StrongARM sense amplifier with an SR output latch, its tail clocked
+       from the spine with no local inverter.
+     - ``dnl`` (20 samples), ``sampler``, ``decisions``
+   * - R2
+     - A threshold that never flipped inside its search bracket was returned
+       as the bracket's end, each sampler's clock came from a ``buf_2``, not
+       an edge like the spine's, and the taps had no history before the start.
+     - high
+     - A threshold within one search step of either end fails the run, each
+       sampler clock has the spine's edge, and each tap sits at its starting
+       rail before the start edge.
+     - ``dnl``, ``tests/test_dnl*.py``
+   * - R3
+     - The fine LSB spread by σ 7.5% and the range ratio by 7.4% over 20
+       samples at tt, set by the 2-unit diode and the weakly inverted coarse
+       units.
+     - high
+     - The mirror was rebuilt against the budgets of rows 11 and 12.
+     - ``walk`` rows, ``line``
+   * - R4
+     - No bench ran the whole converter under mismatch.
+     - medium
+     - A project row holds ``convert.code_errors`` to 0 over 4 fixed-seed
+       samples at tt.
+     - ``convert`` (``function_mismatch``)
+   * - R5
+     - The 16 transfer points stepped by 1.93 LSB, so they fell on codes of
+       one parity at a slowly drifting phase, and an odd/even or slow error
+       hid in the fixed offset.
+     - medium
+     - One point in each of 16 equal strata between the two transitions, at
+       the base-2 van der Corput fraction of its index, so both parities and
+       phases over the whole code are visited. The post script also prints
+       ``floor_misfit_lsb``, the spread of thresholds that no single offset
+       explains.
+     - ``transfer_fine``, ``transfer_coarse``, ``tests/test_linearity.py``
+   * - R6
+     - Icarus 13.0 returned 1 from ``$isunknown({code, over})`` for known
+       values, so the reset test could fail or pass by accident.
+     - medium
+     - Each output bit is tested alone.
+     - ``tests/rtl``
+   * - R7
+     - The first landing's CI took up to 182 CPU-minutes, near a 2-core
+       machine's 120 minutes of wall time.
+     - medium
+     - CI prints its wall and CPU time and each bench's core-minutes, held to
+       200 CPU-minutes.
+     - ``.ci/run`` log

@@ -3,10 +3,12 @@
 kerf-tdc is a 5-bit flash time-to-digital converter on SKY130 (1.8 V core
 devices), the phase detector of a low-power all-digital PLL. A rising edge of
 `ref` walks a 32-tap current-starved delay line, a rising edge of `fb` fires 32
-StrongARM samplers on the taps, and a bubble-correcting encoder registers the
-thermometer as a 5-bit code one `fb` period later. A ratioed bias mirror starves
-the line at one of two currents, so the `range` pin switches the LSB between
-fine (35 to 70 ps) and coarse (four times fine) without trim.
+StrongARM sense-amplifier flip-flops on the taps, and a bubble-correcting
+encoder registers the thermometer as a 5-bit code one `fb` period later. A
+ratioed bias mirror starves the line at one of two currents, so the `range` pin
+switches the LSB between fine (35 to 70 ps) and coarse (four times fine)
+without trim. The line and its mirror are drawn as one unit array, and every
+bench simulates them extracted.
 
 ```
             +-------------------+  start   +---------------------------------+
@@ -86,39 +88,51 @@ are not built yet, so `model_agreement` and the five encoder rows stand in
 
 ## Use
 
-The project needs the `signoff` command, ngspice, Yosys (with `read_slang`),
-Icarus Verilog, OpenROAD and the SKY130 kit under `PDK_ROOT`, as on the `chip`
-machines. `signoff` is the project's sign-off: only a last line of
+The project needs the `signoff` command, ngspice, Magic, Netgen, Yosys (with
+`read_slang`), Icarus Verilog, OpenROAD and the SKY130 kit under `PDK_ROOT`, as
+on the `chip` machines. `signoff` is the project's sign-off: only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`.
 
-Set up, then run the main job, the `convert` bench at the typical corner:
+Set up, then run the main job, the `convert` bench at the typical corner on the
+extracted line:
 
 ```
 make setup convert
 ```
 
-Run the tests (pytest, the encoder's Icarus test, the encoder netlist and the
-whole `signoff run`, then the pending list):
+Run the tests (pytest, the encoder's Icarus test, the encoder netlist, the
+drawn line and its extraction, and `signoff run` on every configuration in
+`signoff/`, then the pending list):
 
 ```
 make check
 ```
 
-`make tables` writes the device and delay tables to `build/tables/` and
-redraws the plots in `doc/plots/`. Every Python package named by the
-specification (numpy, scipy, pytest, gdstk) is served, so none was substituted;
-matplotlib draws the plots.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the line and mirror into `build/gds/tdc_line.gds` |
+| `make extract` | extracts the drawn line with Magic through `signoff extract` and merges each device's fingers into `build/extracted/tdc_line_nf.spice`, the netlist that both configurations simulate |
+| `make crossings` | runs the blocks' shortest benches at the crossing corners of `crossings/kerf_tdc.toml`, outside CI, and writes `doc/crossings.rst` |
+| `make tables` | writes the device and delay tables to `build/tables/` and redraws the plots in `doc/plots/` |
+
+`.venv/bin/python layout/tdc_line.py --png` redraws `doc/plots/tdc_line_layout.png`.
+Every Python package named by the specification (numpy, scipy, pytest, gdstk)
+is served, so none was substituted; matplotlib draws the plots.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block; `tdc.spice` is the level above with its estimated wire loads |
+| `cells/` | one SPICE subcircuit a block; `tdc.spice` is the level above with the estimated wire loads of the blocks that stay schematic |
+| `layout/` | the line and mirror's drawing script and the finger merge of its extraction |
 | `rtl/` | the encoder in SystemVerilog |
 | `benches/` | ngspice decks, one a bench of `signoff/kerf_tdc.toml` |
 | `kerf/` | measurement code that the benches' post scripts call |
-| `scripts/` | device and delay tables, encoder netlist |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | pytest tests, the encoder's Icarus test |
-| `doc/` | design review, design notes and plots |
+| `scripts/` | device and delay tables, encoder netlist, CPU table, crossing table |
+| `signoff/` | sign-off configurations (`kerf_tdc.toml`, kind models; `tdc_line.toml`, kind analog), locked limits and the pending list |
+| `crossings/` | the crossing corners, kept out of `signoff/` so that CI does not run them |
+| `tests/` | pytest tests and their cases, the encoder's Icarus test, planted faults |
+| `doc/` | design review, design notes, crossing runs and plots |
