@@ -5,7 +5,7 @@ We run each block's shortest bench once, outside CI, at the corners that cross t
 specification's ranges: slow and hot, fast and cold, fast and hot at low supply, the
 skewed processes, and typical transistors with the passives at either end. The walk runs
 without mismatch here. Every figure below is from the schematic samplers and conditioner,
-with the line as the models configuration simulates it, from ``make crossings`` on revision 6eb44b3.
+with the line as the models configuration simulates it, from ``make crossings`` on revision fb24d0e.
 
 This file is written by ``scripts/crossings.py`` from the runs' own tables.
 
