@@ -59,105 +59,105 @@ cw_d32 d32 vss 1f
 * SAMPLER CLOCKS
 * Each sampler has a clock of its own, so that all 32 thresholds are searched at once. The
 * sampling instant moves with the clock slope, so each clock copies the spine's edge at a
-* sampler at tt (clock driver, 32 samplers and 32 fF): a 48.7 ps ramp through 15 ps of RC
-* matches it within 1 ps at every tenth of the swing. tcN is the 50% crossing.
-.param ramp=48.7p rc_delay=38.2p
+* sampler at tt (clock driver, 32 samplers and 32 fF): a 37 ps ramp through 27.5 ps of RC
+* matches it within 2.5 ps at every tenth of the swing. tcN is the 50% crossing.
+.param ramp=37p rc_delay=39.6p
 .param tc1=100n tc2=100n tc3=100n tc4=100n tc5=100n tc6=100n tc7=100n tc8=100n tc9=100n tc10=100n tc11=100n tc12=100n tc13=100n tc14=100n tc15=100n tc16=100n tc17=100n tc18=100n tc19=100n tc20=100n tc21=100n tc22=100n tc23=100n tc24=100n tc25=100n tc26=100n tc27=100n tc28=100n tc29=100n tc30=100n tc31=100n tc32=100n
 vclk1 clk1_ramp 0 pwl(0 0 {tc1-rc_delay} 0 {tc1-rc_delay+ramp} {vdd})
-rclk1 clk1_ramp clk1 150
+rclk1 clk1_ramp clk1 260
 cclk1 clk1 vss 100f
 vclk2 clk2_ramp 0 pwl(0 0 {tc2-rc_delay} 0 {tc2-rc_delay+ramp} {vdd})
-rclk2 clk2_ramp clk2 150
+rclk2 clk2_ramp clk2 260
 cclk2 clk2 vss 100f
 vclk3 clk3_ramp 0 pwl(0 0 {tc3-rc_delay} 0 {tc3-rc_delay+ramp} {vdd})
-rclk3 clk3_ramp clk3 150
+rclk3 clk3_ramp clk3 260
 cclk3 clk3 vss 100f
 vclk4 clk4_ramp 0 pwl(0 0 {tc4-rc_delay} 0 {tc4-rc_delay+ramp} {vdd})
-rclk4 clk4_ramp clk4 150
+rclk4 clk4_ramp clk4 260
 cclk4 clk4 vss 100f
 vclk5 clk5_ramp 0 pwl(0 0 {tc5-rc_delay} 0 {tc5-rc_delay+ramp} {vdd})
-rclk5 clk5_ramp clk5 150
+rclk5 clk5_ramp clk5 260
 cclk5 clk5 vss 100f
 vclk6 clk6_ramp 0 pwl(0 0 {tc6-rc_delay} 0 {tc6-rc_delay+ramp} {vdd})
-rclk6 clk6_ramp clk6 150
+rclk6 clk6_ramp clk6 260
 cclk6 clk6 vss 100f
 vclk7 clk7_ramp 0 pwl(0 0 {tc7-rc_delay} 0 {tc7-rc_delay+ramp} {vdd})
-rclk7 clk7_ramp clk7 150
+rclk7 clk7_ramp clk7 260
 cclk7 clk7 vss 100f
 vclk8 clk8_ramp 0 pwl(0 0 {tc8-rc_delay} 0 {tc8-rc_delay+ramp} {vdd})
-rclk8 clk8_ramp clk8 150
+rclk8 clk8_ramp clk8 260
 cclk8 clk8 vss 100f
 vclk9 clk9_ramp 0 pwl(0 0 {tc9-rc_delay} 0 {tc9-rc_delay+ramp} {vdd})
-rclk9 clk9_ramp clk9 150
+rclk9 clk9_ramp clk9 260
 cclk9 clk9 vss 100f
 vclk10 clk10_ramp 0 pwl(0 0 {tc10-rc_delay} 0 {tc10-rc_delay+ramp} {vdd})
-rclk10 clk10_ramp clk10 150
+rclk10 clk10_ramp clk10 260
 cclk10 clk10 vss 100f
 vclk11 clk11_ramp 0 pwl(0 0 {tc11-rc_delay} 0 {tc11-rc_delay+ramp} {vdd})
-rclk11 clk11_ramp clk11 150
+rclk11 clk11_ramp clk11 260
 cclk11 clk11 vss 100f
 vclk12 clk12_ramp 0 pwl(0 0 {tc12-rc_delay} 0 {tc12-rc_delay+ramp} {vdd})
-rclk12 clk12_ramp clk12 150
+rclk12 clk12_ramp clk12 260
 cclk12 clk12 vss 100f
 vclk13 clk13_ramp 0 pwl(0 0 {tc13-rc_delay} 0 {tc13-rc_delay+ramp} {vdd})
-rclk13 clk13_ramp clk13 150
+rclk13 clk13_ramp clk13 260
 cclk13 clk13 vss 100f
 vclk14 clk14_ramp 0 pwl(0 0 {tc14-rc_delay} 0 {tc14-rc_delay+ramp} {vdd})
-rclk14 clk14_ramp clk14 150
+rclk14 clk14_ramp clk14 260
 cclk14 clk14 vss 100f
 vclk15 clk15_ramp 0 pwl(0 0 {tc15-rc_delay} 0 {tc15-rc_delay+ramp} {vdd})
-rclk15 clk15_ramp clk15 150
+rclk15 clk15_ramp clk15 260
 cclk15 clk15 vss 100f
 vclk16 clk16_ramp 0 pwl(0 0 {tc16-rc_delay} 0 {tc16-rc_delay+ramp} {vdd})
-rclk16 clk16_ramp clk16 150
+rclk16 clk16_ramp clk16 260
 cclk16 clk16 vss 100f
 vclk17 clk17_ramp 0 pwl(0 0 {tc17-rc_delay} 0 {tc17-rc_delay+ramp} {vdd})
-rclk17 clk17_ramp clk17 150
+rclk17 clk17_ramp clk17 260
 cclk17 clk17 vss 100f
 vclk18 clk18_ramp 0 pwl(0 0 {tc18-rc_delay} 0 {tc18-rc_delay+ramp} {vdd})
-rclk18 clk18_ramp clk18 150
+rclk18 clk18_ramp clk18 260
 cclk18 clk18 vss 100f
 vclk19 clk19_ramp 0 pwl(0 0 {tc19-rc_delay} 0 {tc19-rc_delay+ramp} {vdd})
-rclk19 clk19_ramp clk19 150
+rclk19 clk19_ramp clk19 260
 cclk19 clk19 vss 100f
 vclk20 clk20_ramp 0 pwl(0 0 {tc20-rc_delay} 0 {tc20-rc_delay+ramp} {vdd})
-rclk20 clk20_ramp clk20 150
+rclk20 clk20_ramp clk20 260
 cclk20 clk20 vss 100f
 vclk21 clk21_ramp 0 pwl(0 0 {tc21-rc_delay} 0 {tc21-rc_delay+ramp} {vdd})
-rclk21 clk21_ramp clk21 150
+rclk21 clk21_ramp clk21 260
 cclk21 clk21 vss 100f
 vclk22 clk22_ramp 0 pwl(0 0 {tc22-rc_delay} 0 {tc22-rc_delay+ramp} {vdd})
-rclk22 clk22_ramp clk22 150
+rclk22 clk22_ramp clk22 260
 cclk22 clk22 vss 100f
 vclk23 clk23_ramp 0 pwl(0 0 {tc23-rc_delay} 0 {tc23-rc_delay+ramp} {vdd})
-rclk23 clk23_ramp clk23 150
+rclk23 clk23_ramp clk23 260
 cclk23 clk23 vss 100f
 vclk24 clk24_ramp 0 pwl(0 0 {tc24-rc_delay} 0 {tc24-rc_delay+ramp} {vdd})
-rclk24 clk24_ramp clk24 150
+rclk24 clk24_ramp clk24 260
 cclk24 clk24 vss 100f
 vclk25 clk25_ramp 0 pwl(0 0 {tc25-rc_delay} 0 {tc25-rc_delay+ramp} {vdd})
-rclk25 clk25_ramp clk25 150
+rclk25 clk25_ramp clk25 260
 cclk25 clk25 vss 100f
 vclk26 clk26_ramp 0 pwl(0 0 {tc26-rc_delay} 0 {tc26-rc_delay+ramp} {vdd})
-rclk26 clk26_ramp clk26 150
+rclk26 clk26_ramp clk26 260
 cclk26 clk26 vss 100f
 vclk27 clk27_ramp 0 pwl(0 0 {tc27-rc_delay} 0 {tc27-rc_delay+ramp} {vdd})
-rclk27 clk27_ramp clk27 150
+rclk27 clk27_ramp clk27 260
 cclk27 clk27 vss 100f
 vclk28 clk28_ramp 0 pwl(0 0 {tc28-rc_delay} 0 {tc28-rc_delay+ramp} {vdd})
-rclk28 clk28_ramp clk28 150
+rclk28 clk28_ramp clk28 260
 cclk28 clk28 vss 100f
 vclk29 clk29_ramp 0 pwl(0 0 {tc29-rc_delay} 0 {tc29-rc_delay+ramp} {vdd})
-rclk29 clk29_ramp clk29 150
+rclk29 clk29_ramp clk29 260
 cclk29 clk29 vss 100f
 vclk30 clk30_ramp 0 pwl(0 0 {tc30-rc_delay} 0 {tc30-rc_delay+ramp} {vdd})
-rclk30 clk30_ramp clk30 150
+rclk30 clk30_ramp clk30 260
 cclk30 clk30 vss 100f
 vclk31 clk31_ramp 0 pwl(0 0 {tc31-rc_delay} 0 {tc31-rc_delay+ramp} {vdd})
-rclk31 clk31_ramp clk31 150
+rclk31 clk31_ramp clk31 260
 cclk31 clk31 vss 100f
 vclk32 clk32_ramp 0 pwl(0 0 {tc32-rc_delay} 0 {tc32-rc_delay+ramp} {vdd})
-rclk32 clk32_ramp clk32 150
+rclk32 clk32_ramp clk32 260
 cclk32 clk32 vss 100f
 
 * SAMPLERS

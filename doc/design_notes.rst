@@ -153,9 +153,12 @@ Sampler, reference and clock driver
   reset devices into cross-coupled inverters replaced it.
 - The StrongARM puts 3.8 um of gate per sampler on the spine against 1.7 um
   before, so the spine's edge at a sampler grew from 42 to 65 ps at tt and to
-  77 ps at ss_cold. The clock driver's last three stages were widened about
-  1.5 to 2 times, which brings the edge to 49 to 56 ps over the three corners
-  (``sampler.clock_edge_ps``, now a project row).
+  77 ps at ss_cold, over the 60 ps target. Widening the clock driver's last
+  three stages 1.5 to 2 times brought it to 49 to 56 ps, but the faster edge
+  left four 10 mV decisions of ``decisions`` at mid-rail at ff_hot (CI run of
+  the drawn line). The cause was not isolated; the kickback dummies' width
+  window was already narrow at ff_hot. The driver was put back, so the 60 ps
+  target stays missed.
 
 
 Edge conditioner

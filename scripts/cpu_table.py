@@ -10,30 +10,30 @@ from collections import defaultdict
 from pathlib import Path
 
 
-def run_minutes(log):
-    deck = log.with_name("run.sp")
-    if not deck.is_file():
-        raise ValueError(f"{log}: no run.sp beside it")
+def run_minutes(deck):
+    log = deck.with_name("run.log")
+    if not log.is_file():
+        raise ValueError(f"{deck}: no run.log beside it")
     return max(log.stat().st_mtime - deck.stat().st_mtime, 0.0) / 60
 
 
-def bench_of(log, root):
+def bench_of(deck, root):
     """The bench folder's name, prefixed by the fault's where a planted fault ran it."""
-    parts = log.relative_to(root).parts
+    parts = deck.relative_to(root).parts
     if "spec" not in parts:
-        raise ValueError(f"{log}: not under a spec folder")
+        raise ValueError(f"{deck}: not under a spec folder")
     at = parts.index("spec")
     if at + 2 >= len(parts):
-        raise ValueError(f"{log}: no bench folder")
+        raise ValueError(f"{deck}: no bench folder")
     prefix = "/".join(parts[:at])
     return f"{prefix}:{parts[at + 1]}" if prefix else parts[at + 1]
 
 
 def table(root):
     minutes, runs = defaultdict(float), defaultdict(int)
-    for log in sorted(Path(root).rglob("run.log")):
-        name = bench_of(log, Path(root))
-        minutes[name] += run_minutes(log)
+    for deck in sorted(Path(root).rglob("run.sp")):
+        name = bench_of(deck, Path(root))
+        minutes[name] += run_minutes(deck)
         runs[name] += 1
     if not minutes:
         raise ValueError(f"{root}: no runs found")

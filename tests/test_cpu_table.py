@@ -36,12 +36,20 @@ def test_fault_runs_are_kept_apart(tmp_path):
     assert minutes["faults/short:line"] == pytest.approx(1.0)
 
 
-def test_log_without_deck_fails(tmp_path):
+def test_deck_without_log_fails(tmp_path):
     folder = tmp_path / "spec" / "line" / "tt"
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text("log\n")
+    (folder / "run.sp").write_text("* deck\n")
     with pytest.raises(ValueError):
         cpu_table.table(tmp_path)
+
+
+def test_logs_of_other_tools_are_passed_over(tmp_path):
+    make_run(tmp_path, ["spec", "line", "tt"], 60)
+    (tmp_path / "faults" / "short").mkdir(parents=True)
+    (tmp_path / "faults" / "short" / "run.log").write_text("signoff log\n")
+    minutes, _ = cpu_table.table(tmp_path)
+    assert set(minutes) == {"line"}
 
 
 def test_empty_folder_fails(tmp_path):
