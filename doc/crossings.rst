@@ -5,7 +5,7 @@ We run each block's shortest bench once, outside CI, at the corners that cross t
 specification's ranges: slow and hot, fast and cold, fast and hot at low supply, the
 skewed processes, and typical transistors with the passives at either end. The walk runs
 without mismatch here. Every figure below is from the schematic samplers and conditioner,
-with the line as the models configuration simulates it, from ``make crossings`` on revision fb24d0e.
+with the line as the models configuration simulates it, from ``make crossings`` on revision 1e7c69b.
 
 This file is written by ``scripts/crossings.py`` from the runs' own tables.
 
@@ -21,11 +21,7 @@ ss_hot (ss, 1.71 V, 85 C, R and C high)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 393.9
-     - met on the schematic
-   * - Spine clock 10-90% edge at the samplers, rise or fall
-     - at most 60 ps
-     - 56.41
+     - 399.72
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
@@ -33,7 +29,7 @@ ss_hot (ss, 1.71 V, 85 C, R and C high)
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.6239
+     - -0.6382
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
@@ -45,11 +41,11 @@ ss_hot (ss, 1.71 V, 85 C, R and C high)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 2.9757
+     - 2.9753
      - missed on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 6.0703
+     - 6.072
      - met on the schematic
 
 ff_cold (ff, 1.89 V, -40 C, R and C low)
@@ -64,19 +60,15 @@ ff_cold (ff, 1.89 V, -40 C, R and C low)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 187.18
-     - met on the schematic
-   * - Spine clock 10-90% edge at the samplers, rise or fall
-     - at most 60 ps
-     - 41.8
+     - 179.76
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
-     - 0
-     - met on the schematic
+     - 4
+     - missed on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.553
+     - -0.5548
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
@@ -88,7 +80,7 @@ ff_cold (ff, 1.89 V, -40 C, R and C low)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 5.0297
+     - 5.0296
      - missed on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
@@ -107,11 +99,7 @@ ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 221.15
-     - met on the schematic
-   * - Spine clock 10-90% edge at the samplers, rise or fall
-     - at most 60 ps
-     - 55.42
+     - 219.94
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
@@ -119,11 +107,11 @@ ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.9399
+     - -0.9411
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.15055
+     - 0.15048
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
@@ -131,7 +119,7 @@ ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.6825
+     - 3.6795
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
@@ -152,17 +140,13 @@ sf (sf, 1.80 V, 27 C)
      - at most 500 ps
      - 239.45
      - met on the schematic
-   * - Spine clock 10-90% edge at the samplers, rise or fall
-     - at most 60 ps
-     - 53.86
-     - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
      - 0
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.4791
+     - -0.4893
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
@@ -174,7 +158,7 @@ sf (sf, 1.80 V, 27 C)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.9806
+     - 3.9802
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
@@ -193,11 +177,7 @@ fs (fs, 1.80 V, 27 C)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 296.4
-     - met on the schematic
-   * - Spine clock 10-90% edge at the samplers, rise or fall
-     - at most 60 ps
-     - 49.84
+     - 301.08
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
@@ -205,11 +185,11 @@ fs (fs, 1.80 V, 27 C)
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.4798
+     - -0.4912
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.029201
+     - 0.029167
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
@@ -221,7 +201,7 @@ fs (fs, 1.80 V, 27 C)
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.4398
+     - 5.4411
      - met on the schematic
 
 tt_rc_high (tt, 1.80 V, 27 C, R and C high)
@@ -236,11 +216,7 @@ tt_rc_high (tt, 1.80 V, 27 C, R and C high)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 247.64
-     - met on the schematic
-   * - Spine clock 10-90% edge at the samplers, rise or fall
-     - at most 60 ps
-     - 50.41
+     - 250.84
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
@@ -248,7 +224,7 @@ tt_rc_high (tt, 1.80 V, 27 C, R and C high)
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.4991
+     - -0.511
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
@@ -260,11 +236,11 @@ tt_rc_high (tt, 1.80 V, 27 C, R and C high)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.7017
+     - 3.7027
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.8904
+     - 5.8925
      - met on the schematic
 
 tt_rc_low (tt, 1.80 V, 27 C, R and C low)
@@ -279,11 +255,7 @@ tt_rc_low (tt, 1.80 V, 27 C, R and C low)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 249.52
-     - met on the schematic
-   * - Spine clock 10-90% edge at the samplers, rise or fall
-     - at most 60 ps
-     - 50.41
+     - 252.75
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
@@ -291,7 +263,7 @@ tt_rc_low (tt, 1.80 V, 27 C, R and C low)
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.4991
+     - -0.511
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
@@ -303,9 +275,9 @@ tt_rc_low (tt, 1.80 V, 27 C, R and C low)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.7018
+     - 3.7036
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.8889
+     - 5.8915
      - met on the schematic

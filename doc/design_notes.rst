@@ -158,7 +158,10 @@ Sampler, reference and clock driver
   left four 10 mV decisions of ``decisions`` at mid-rail at ff_hot (CI run of
   the drawn line). The cause was not isolated; the kickback dummies' width
   window was already narrow at ff_hot. The driver was put back, so the 60 ps
-  target stays missed.
+  target stays missed. With the driver put back, the crossing run at ff,
+  1.89 V and -40 C leaves the same four decisions at mid-rail
+  (``doc/crossings.rst``), so the fast corners sit at the edge of the
+  sampler's working window. That case stays listed in ``signoff/pending``.
 
 
 Edge conditioner
