@@ -252,6 +252,14 @@ Benches
   remaining error is the quantization that the error's definition keeps: the
   ideal code Δt / LSB plus the mean residual leaves residuals spread over one
   LSB, so ±0.5 LSB before any circuit error.
+- On the final design (CI run, extracted line) the new points give
+  ``floor_misfit_lsb`` of 0 to 0.07 in five of the six runs and errors of 0.47
+  to 0.55 LSB, but 0.50 LSB of misfit and an error of 0.91 LSB in fine mode at
+  ss_cold, where codes 9 and 23 come about half an LSB early. Rising and
+  falling stages differ by about 8% there (``line`` prints
+  ``spacing_spread_pct``), and the samplers' odd and even offsets differ by
+  about 6 ps at tt; neither alone gives half an LSB, and the cause is not
+  isolated yet. The row is met with 0.09 LSB to spare.
 
 - In the ngspice control language ``>`` and ``<`` redirect output, so a
   comparison written with them silently writes a file. Comparisons are written

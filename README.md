@@ -41,50 +41,88 @@ bench simulates them extracted.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads and no
-extraction, from the `signoff run` of `.ci/run` on this revision of the design
-(the same figures as `signoff sim` of each bench and corner). The limit column holds the specification's limit or, for the rows
-marked project, the design's own.
+Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
+this revision. The line and its bias mirror are simulated from their drawn
+layout, extracted by Magic with each device's fingers merged (`make extract`).
+The samplers, reference, conditioner, clock driver and encoder are schematic,
+with estimated wire loads in `cells/tdc.spice`. signoff labels these rows
+"schematic" because those blocks are; only `tdc_line.lsb_fine` in
+`signoff/tdc_line.toml` runs with nothing but the extracted line. The limit
+column holds the specification's limit or, for the rows marked project, the
+design's own. Rows with samples give the range over fixed-seed mismatch samples
+at the corner named, or the mean − 3σ and mean + 3σ where the row is held there.
 
 | Row | Bench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| lsb_fine | `line.lsb_fine_ps` | 35 to 70 ps | 47.0 | 54.9 | 43.3 |
-| range_ratio | `line.range_ratio` | 3.4 to 4.6 | 3.90 | 4.14 | 4.09 |
+| lsb_fine | `line.lsb_fine_ps` | 35 to 70 ps | 46.5 | 59.6 | 38.0 |
+| lsb_fine (`tdc_line`, extracted line alone) | `line.lsb_fine_ps` | 35 to 70 ps | 46.6 | 59.4 | 38.0 |
+| range_ratio | `line.range_ratio` | 3.4 to 4.6 | 3.70 | 3.83 | 3.94 |
 | full_scale_lsb | `line.full_scale_lsb` | at least 31 | 31 | 31 | 31 |
-| full_scale_ns | `line.full_scale_ns` | at least 1.05 ns | 1.46 | 1.70 | 1.34 |
-| coarse_line (project) | `line.coarse_line_ns` | at most 8.5 ns | 6.17 | 7.71 | 5.88 |
+| full_scale_ns | `line.full_scale_ns` | at least 1.05 ns | 1.44 | 1.85 | 1.18 |
+| coarse_line (project) | `line.coarse_line_ns` | at most 8.5 ns | 5.91 | 7.88 | 5.14 |
+| walk_lsb_fine (project), ± 3σ of 10 samples | `walk.lsb_fine_ps` | 35 to 70 ps | 45.5 to 47.6 | 58.3 to 60.7 | 36.9 to 39.1 |
+| walk_range_ratio (project), ± 3σ of 10 samples | `walk.range_ratio` | 3.4 to 4.6 | 3.41 to 3.98 | 3.50 to 4.16 | 3.60 to 4.25 |
+| walk_coarse_line (project), + 3σ of 10 samples | `walk.coarse_line_ns` | at most 8.5 ns | 6.32 | 8.49 | 5.50 |
 | function_typical, function_corners | `convert.code_errors` | 0 | 0 | 0 | 0 |
-| transfer_fine_error | `transfer_fine.max_error_lsb` | at most 1 LSB | 0.52 | 0.52 | 0.47 |
+| function_mismatch (project), 4 samples | `convert.code_errors` | 0 | 0 in each | | |
+| transfer_fine_error | `transfer_fine.max_error_lsb` | at most 1 LSB | 0.49 | 0.91 | 0.55 |
 | transfer_fine_monotonic | `transfer_fine.reversals` | 0 | 0 | 0 | 0 |
-| code_offset_fine (reported) | `transfer_fine.code_offset_lsb` | none | 4.51 | 4.68 | 4.24 |
-| transfer_coarse_error | `transfer_coarse.max_error_lsb` | at most 1 LSB | 0.47 | 0.47 | 0.48 |
+| code_offset_fine (reported) | `transfer_fine.code_offset_lsb` | none | 3.66 | 3.48 | 3.86 |
+| transfer_coarse_error | `transfer_coarse.max_error_lsb` | at most 1 LSB | 0.53 | 0.47 | 0.47 |
 | transfer_coarse_monotonic | `transfer_coarse.reversals` | 0 | 0 | 0 | 0 |
-| code_offset_coarse (reported) | `transfer_coarse.code_offset_lsb` | none | 0.54 | 0.39 | 0.34 |
-| energy | `energy.energy_pj` | at most 20 pJ, tt | 9.83 | | |
-| dnl_fine | `dnl.dnl_max_lsb`, 20 mismatch samples | at most 0.5 LSB, tt | 3.21 (missed) | | |
-| jitter (stretch, estimate) | `jitter.jitter_lsb_rms` | at most 0.2 LSB | 0.097 | 0.094 | 0.086 |
-| sampler_resolve (project) | `sampler.resolve_ps` | at most 500 ps | 341 | 439 | 270 |
+| code_offset_coarse (reported) | `transfer_coarse.code_offset_lsb` | none | 0.70 | 0.21 | 0.74 |
+| energy | `energy.energy_pj` | at most 20 pJ, tt | 17.6 | | |
+| dnl_fine, 20 samples | `dnl.dnl_max_lsb` | at most 0.5 LSB, tt | 0.19 to 0.44 | | |
+| jitter (stretch, estimate) | `jitter.jitter_lsb_rms` | at most 0.2 LSB | 0.010 | 0.010 | 0.013 |
+| sampler_resolve (project) | `sampler.resolve_ps` | at most 500 ps | 252 | 454 | 185 |
 | sampler_decisions (project) | `decisions.decision_errors` | 0 | 0 | 0 | 0 |
 | conditioner_match (project) | `conditioner.delay_mismatch_ps` | -5 to 5 ps | -0.51 | 0.38 | -0.94 |
 | conditioner_pins (project) | `conditioner.pin_cap_mismatch_pct` | at most 5% | 0.07 | 0.15 | 0.04 |
 
-`dnl_fine` is missed: the tap delays alone give at most 0.07 LSB of DNL over the
-20 samples, but the samplers' thresholds spread by tens of picoseconds under
-mismatch (`doc/design_notes.rst`). The jitter figure is an estimate from
-`.noise`, because ngspice's devices are silent in a transient. It adds each
-stage's white current noise over its own switching window, and takes all noise
-slower than the walk, flicker included, as common to the whole line, which
-overstates it.
+`signoff/tdc_line.toml` also passes DRC (KLayout's deck and Magic's), LVS and
+its planted layout fault, and ends with `SIGNOFF PASS`. Its line is 16,354 um²
+(`doc/plots/tdc_line_layout.png`).
 
-One `transfer_fine` run at tt took 11.8 minutes of one core (`signoff sim`,
-this revision), so that bench may take 24 minutes; `transfer_coarse`, which
-runs longer at ss_cold, may take 30. The whole of `.ci/run` took 26 minutes on
-this 8-core machine (181 minutes of CPU), from a clean clone with an empty
-HOME, and ended with `SIGNOFF OPEN`.
+The 16 transfer points now visit both parities and phases across the whole
+code. Their error is quantization alone where `floor_misfit_lsb` is 0, as in
+fine mode at tt and coarse mode at ss_cold and ff_hot. In fine mode at ss_cold
+no single offset explains the codes by 0.50 LSB, which brings that error to
+0.91 LSB; its cause is not isolated yet (`doc/design_notes.rst`). The jitter
+figure is an estimate from `.noise`, because ngspice's devices are silent in a
+transient. It adds each stage's white current noise over its own switching
+window, and takes all noise slower than the walk, flicker included, as common to
+the whole line, which overstates it.
 
-The model, the encoder's bench around its reference model and the OpenROAD flow
-are not built yet, so `model_agreement` and the five encoder rows stand in
-`signoff/pending`, with everything else that is not met or not built.
+The crossing runs of `make crossings` (`doc/crossings.rst`) miss three rows: the
+walk's range ratio at ss, 1.71 V, 85 C (2.98) and at ff, 1.89 V, -40 C (5.03),
+and four 10 mV sampler decisions at ff, 1.89 V, -40 C. They stand in
+`signoff/pending` with their causes, as do the model, the encoder's bench around
+its reference model, the OpenROAD flow, two planted faults and the datasheet,
+which are not built yet.
+
+The whole of `.ci/run` took 17 min 15 s on this 8-core machine and 118.6
+minutes of CPU (its own `times` count of every finished child), from a clean
+clone with an empty HOME, and ended with `SIGNOFF OPEN` for `kerf_tdc` and
+`SIGNOFF PASS` for `tdc_line`. Each bench's share, printed by `.ci/run` from the
+run folders (`scripts/cpu_table.py`, the wall time of each single-threaded
+ngspice run, summed):
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| transfer_fine | 3 | 24.7 |
+| convert (3 corners and 4 samples) | 7 | 24.6 |
+| dnl (20 samples) | 20 | 24.6 |
+| transfer_coarse | 3 | 23.1 |
+| walk (10 samples at 3 corners) | 30 | 8.2 |
+| energy | 1 | 4.0 |
+| sampler | 3 | 3.3 |
+| line | 3 | 1.6 |
+| line in `tdc_line.toml` | 3 | 1.1 |
+| line under the planted circuit fault | 3 | 1.0 |
+| conditioner | 3 | 0.4 |
+| decisions | 3 | 0.2 |
+| jitter (`.noise`) | 3 | 0.0 |
+| all simulations | 85 | 116.8 |
 
 ## Use
 
