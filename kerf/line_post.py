@@ -1,14 +1,12 @@
 """Tap timing of the line bench: LSBs, range ratio, full scale, coarse line delay and bias settling."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from kerf.encoder import TAPS
 from kerf.linearity import mean_spacing, monotonic_steps
-from kerf.waveform import WaveformError, crossings, first_crossing, read_wrdata
+from kerf.waveform import WaveformError, crossings, first_crossing, print_figures, read_wrdata, run_folder
 
 WALKS = (  # name, rising start edge, samplers evaluating
     ("fine_rise", True, False),
@@ -126,14 +124,13 @@ def figures(table):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder(argv)
     try:
         values = figures(read_wrdata(folder / "line.txt"))
     except (WaveformError, LineError, KeyError) as error:
         print(f"line_post: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(values)
     return 0
 
 

@@ -44,17 +44,22 @@ def max_abs(values):
     return float(np.max(np.abs(values)))
 
 
-def transfer_errors(delays, codes, lsb):
-    """Fixed offset, largest error and reversals of codes against stop delays.
-
-    The ideal code is delay / lsb plus the offset, which is the mean residual.
-    """
+def _transfer_points(delays, codes, lsb):
     delays = _vector(delays, "stop delays", 2)
     codes = _vector(codes, "codes", 2)
     if delays.shape != codes.shape:
         raise ValueError("one code for each stop delay")
     if not lsb > 0:
         raise ValueError("LSB must be positive")
+    return delays, codes
+
+
+def transfer_errors(delays, codes, lsb):
+    """Fixed offset, largest error and reversals of codes against stop delays.
+
+    The ideal code is delay / lsb plus the offset, which is the mean residual.
+    """
+    delays, codes = _transfer_points(delays, codes, lsb)
     residual = codes - delays / lsb
     offset = float(np.mean(residual))
     error = float(np.max(np.abs(residual - offset)))
@@ -69,11 +74,6 @@ def floor_misfit(delays, codes, lsb):
     Code k puts c in [k - x, k + 1 - x) with x = delay / lsb. Zero means that one offset fits
     every code, so an error under the mean-residual definition is quantization alone.
     """
-    delays = _vector(delays, "stop delays", 2)
-    codes = _vector(codes, "codes", 2)
-    if delays.shape != codes.shape:
-        raise ValueError("one code for each stop delay")
-    if not lsb > 0:
-        raise ValueError("LSB must be positive")
+    delays, codes = _transfer_points(delays, codes, lsb)
     position = delays / lsb
     return float(max(np.max(codes - position) - np.min(codes + 1 - position), 0.0))

@@ -1,14 +1,12 @@
 """Fine LSB, range ratio and coarse line delay of the walk bench, one mismatch sample."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from kerf.line_post import LineError, supply_level, walk
 from kerf.linearity import mean_spacing
-from kerf.waveform import WaveformError, crossings, read_wrdata
+from kerf.waveform import WaveformError, crossings, print_figures, read_wrdata, run_folder
 
 RUNS = (  # table, range high, walks as (name, rising start edge, samplers evaluating)
     ("walk_fine.txt", False, (("fine_rise", True, False),)),
@@ -85,7 +83,7 @@ def figures(tables):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = run_folder(argv)
     try:
         log = folder / "run.log"
         if not log.is_file():
@@ -96,8 +94,7 @@ def main(argv=None):
     except (WaveformError, LineError, KeyError) as error:
         print(f"walk_post: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(values)
     return 0
 
 

@@ -1,5 +1,6 @@
 """Reading ngspice wrdata tables and timing their edges."""
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -74,3 +75,13 @@ def first_crossing(time, signal, level, edge, after=None, name="signal"):
     if found.size == 0:
         raise WaveformError(f"{name} never crosses {level} ({edge}) after {after}")
     return found[0]
+
+
+def run_folder(argv):
+    """The run folder: the first argument, else signoff's SIGNOFF_DIR, else here."""
+    return Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")

@@ -49,7 +49,7 @@ def parse_mos(line):
 
 def merge(lines):
     """The netlist's lines with the fingers of each device merged; the subcircuit keeps its order."""
-    groups, order, others, fingers = {}, [], [], 0
+    groups, others, fingers = {}, [], 0
     for line in lines:
         device = line.startswith(("X", "x")) and parse_mos(line)
         if not device:
@@ -62,7 +62,6 @@ def merge(lines):
                tuple(sorted((drain, source))))
         if key not in groups:
             groups[key] = {"nets": device["nets"], "count": 0, **{name: 0.0 for name in SUMMED}}
-            order.append(key)
         group = groups[key]
         group["count"] += 1
         for name in SUMMED:
@@ -73,9 +72,8 @@ def merge(lines):
     if not fingers:
         raise MergeError("no transistor found")
     devices = []
-    for index, key in enumerate(order):
+    for index, (key, group) in enumerate(groups.items()):
         model, _, _, length, width, _ = key
-        group = groups[key]
         drain, gate, source, bulk = group["nets"]
         count = group["count"]
         sums = " ".join(f"{name}={group[name]:.6g}" for name in SUMMED)
