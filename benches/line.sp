@@ -16,6 +16,7 @@ cbias vdd ibias_pin 1p
 .param t_fine=4n t_up=14n t_coarse=160n t_eval=184n t_down=210n t_stop=360n
 .param half_period=10n clock_lead=2n edge=50p
 .csparam t_stop={t_stop}
+.csparam half={vdd/2}
 vstart_src start_src 0 pwl(0 0
 + {t_fine} 0 {t_fine+edge} {vdd} {t_fine+half_period/2} {vdd} {t_fine+half_period/2+edge} 0
 + {t_coarse} 0 {t_coarse+edge} {vdd}
@@ -149,8 +150,17 @@ cw_q32 q32 vss 2f
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(vdd) v(start) v(range) v(sclk) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(xline.dend) v(xline.vbn) v(xline.vbp) v(ibias_pin)
+save v(vdd) v(start) v(range) v(clock_in) v(sclk) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(xline.dend) v(xline.vbn) v(xline.vbp) v(ibias_pin)
 tran 10p $&t_stop 0 1n
+
+* SPINE DELAY
+* From the driver's input to the samplers' clock, loaded by all 32 samplers; with the samplers'
+* clock-to-output delay this sets the encoder's input delays.
+meas tran t_clock_in when v(clock_in)=$&half rise=1
+meas tran t_spine when v(sclk)=$&half rise=1
+let spine_delay_ps = (t_spine - t_clock_in)*1e12
+print spine_delay_ps
+
 wrdata line.txt v(vdd) v(start) v(range) v(sclk) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(xline.dend) v(xline.vbn) v(xline.vbp) v(ibias_pin)
 .endc
 
