@@ -37,8 +37,11 @@ extract: layout
 build/netlist/tdc_encoder.spice: rtl/tdc_encoder.sv scripts/encoder_netlist.sh scripts/encoder_cdl.tcl
 	sh scripts/encoder_netlist.sh
 
+# The encoder's bench, as the rtl bench runs it, held to no failures and no unknown outputs
 rtl-test:
-	sh tests/rtl/run.sh
+	sh benches/rtl/run.sh
+	grep -qx 'failures = 0' build/rtl/tdc_encoder_tb.log
+	grep -qx 'reset_unknowns = 0' build/rtl/tdc_encoder_tb.log
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -23,7 +23,7 @@ rows R1 to R7 from a review of that schematic against its own runs.
      - high
      - The encoder reads filtered bit 1 clear with bit 32 set as early: code 0,
        ``over`` clear. The characteristic wraps at the fall of ``ref``.
-     - ``tests/rtl`` clearing cases, ``kerf.encoder`` tests, conversion 1 of
+     - ``rtl`` clearing cases, ``kerf.encoder`` tests, conversion 1 of
        ``convert`` (stop 3.4 ns ahead of ``ref``)
    * - 2
      - Stop delays spread over 0 to 31 LSB put the top points past code 31 once
@@ -63,8 +63,8 @@ rows R1 to R7 from a review of that schematic against its own runs.
      - high
      - The output register takes the next rising ``stop`` edge (one period of
        latency), from the conditioner ahead of the sampler clock driver.
-     - ``tests/rtl`` latency case, ``convert`` and ``transfer_*`` at every
-       corner
+     - ``rtl`` latency checks of every case, ``flow`` setup slack at the
+       slow corner, ``convert`` and ``transfer_*`` at every corner
    * - 7
      - The bias did not settle to 1% in 40 ns, 1% of ``vbn`` is about 2 LSB at
        code 31, and only one direction of a range change was run.
@@ -94,8 +94,10 @@ rows R1 to R7 from a review of that schematic against its own runs.
      - medium
      - The flow sets minimum and maximum input delays from the simulated
        stop-to-sampler-output delay at the fast and slow corners, relative to
-       the register clock pin, with the clock tree propagated.
-     - ``flow`` (not built yet, listed in ``signoff/pending``)
+       the stop edge at the encoder's clock port, so the encoder's own tree,
+       propagated, delays only its register.
+     - ``flow`` (``hold_slack_ns`` 0.33 ns, ``setup_slack_ns`` 5.31 ns, worst of
+       the slow and fast libraries with a 5% derate and the routed tree)
    * - 11
      - The range ratio had no mismatch budget, yet a walk row holds it at
        ± 3σ. With the 25 coarse diode units in weak inversion its σ was near
@@ -179,7 +181,7 @@ rows R1 to R7 from a review of that schematic against its own runs.
        values, so the reset test could fail or pass by accident.
      - medium
      - Each output bit is tested alone.
-     - ``tests/rtl``
+     - ``rtl`` (``reset_unknowns``)
    * - R7
      - The first landing's CI took up to 182 CPU-minutes, near a 2-core
        machine's 120 minutes of wall time.
