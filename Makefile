@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup tools tables netlist layout extract rtl-test pytest convert check signoff crossings pending clean
+.PHONY: setup tools tables netlist layout extract rtl-test pytest convert check signoff crossings plots pending clean
 
 setup: tools $(VENV)/.installed
 
@@ -60,6 +60,10 @@ crossings: setup netlist extract
 	    --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1 || true; \
 	done
 	$(PYTHON) scripts/crossings.py
+
+# The datasheet's plots, from the last signoff run of kerf_tdc
+plots: setup
+	$(PYTHON) scripts/plots.py build/signoff/kerf_tdc doc/plots
 
 pending:
 	@echo "signoff/pending:"
