@@ -1,8 +1,8 @@
 """Core-minutes of each bench in the signoff run folders, for the README's CPU table.
 
-Every run is one single-threaded simulator, so the time from its deck being written to its
-log's last line is taken as its CPU time. That holds while no more runs start than there are
-cores, as signoff arranges.
+Every run is one single-threaded simulator or a command that runs one tool at a time, so the
+time from its deck (or command line) being written to its log's last line is taken as its CPU
+time. That holds while no more runs start than there are cores, as signoff arranges.
 """
 
 import sys
@@ -10,11 +10,14 @@ from collections import defaultdict
 from pathlib import Path
 
 
-def run_minutes(deck):
-    log = deck.with_name("run.log")
+RUNS = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))  # first and last file written
+
+
+def run_minutes(start, last):
+    log = start.with_name(last)
     if not log.is_file():
-        raise ValueError(f"{deck}: no run.log beside it")
-    return max(log.stat().st_mtime - deck.stat().st_mtime, 0.0) / 60
+        raise ValueError(f"{start}: no {last} beside it")
+    return max(log.stat().st_mtime - start.stat().st_mtime, 0.0) / 60
 
 
 def bench_of(deck, root):
@@ -31,10 +34,11 @@ def bench_of(deck, root):
 
 def table(root):
     minutes, runs = defaultdict(float), defaultdict(int)
-    for deck in sorted(Path(root).rglob("run.sp")):
-        name = bench_of(deck, Path(root))
-        minutes[name] += run_minutes(deck)
-        runs[name] += 1
+    for first, last in RUNS:
+        for start in sorted(Path(root).rglob(first)):
+            name = bench_of(start, Path(root))
+            minutes[name] += run_minutes(start, last)
+            runs[name] += 1
     if not minutes:
         raise ValueError(f"{root}: no runs found")
     return minutes, runs

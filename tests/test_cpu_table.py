@@ -55,3 +55,24 @@ def test_logs_of_other_tools_are_passed_over(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(ValueError):
         cpu_table.table(tmp_path)
+
+
+def test_command_benches_are_counted(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    start, log = folder / "command.log.cmd", folder / "command.log"
+    start.write_text("python3 -m kerf.model_bench\n")
+    log.write_text("dnl_max_lsb = 0.1\n")
+    os.utime(start, (1000.0, 1000.0))
+    os.utime(log, (1090.0, 1090.0))
+    minutes, runs = cpu_table.table(tmp_path)
+    assert minutes["model"] == pytest.approx(1.5)
+    assert runs["model"] == 1
+
+
+def test_command_without_log_fails(tmp_path):
+    folder = tmp_path / "spec" / "flow" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("sh flow/run.sh\n")
+    with pytest.raises(ValueError):
+        cpu_table.table(tmp_path)
