@@ -162,6 +162,31 @@ Sampler, reference and clock driver
   1.89 V and -40 C leaves the same four decisions at mid-rail
   (``doc/crossings.rst``), so the fast corners sit at the edge of the
   sampler's working window. That case stays listed in ``signoff/pending``.
+- The ``model`` bench showed that the sampler's odd and even thresholds split
+  apart at ss_cold: the odd samplers, whose taps rise, fire 102 ps before
+  their taps cross and the even ones 48 ps (6 ps apart at tt, 3 ps the other
+  way at ff_hot). The fine codes then alternate 0.18 and 1.82 LSB wide, and
+  ``model.dnl_max_lsb`` reads 0.862 against 0.5. At ss_cold the low-threshold
+  pair has about 0.25 V of overdrive at vref and integrates for about 100 ps
+  while the tap slews through vref. The square-law pair gains more current
+  from a tap above vref than it loses below, so a rising tap reads early and a
+  falling tap late. ``dnl_fine`` runs at tt only and cannot see this. Three
+  attempts were recorded with the ``model`` bench at ss_cold:
+
+  1. The sampler as built gives 0.862.
+  2. A tail of 4, 6 and 9 um gives 0.795, 0.723 and 0.707. The tail is not what
+     limits the integration.
+  3. An input pair of 1.65 and 2.2 um (tail and dummies scaled with it) gives
+     0.438 and 0.215. The extra tap load slows the line, though, and
+     ``walk.coarse_line_ns`` at +3σ reaches 8.95 and 9.41 ns at ss_cold
+     against 8.5, while four 10 mV decisions fail at tt and at ff_hot until
+     the dummies are sized again.
+
+  A quick prototype with a transmission gate ahead of each input, to hold the
+  tap at the clock edge, gave thresholds that jumped along the line (1.04 LSB
+  at ff_hot) and was not pursued. The row stays in ``signoff/pending``. It
+  needs a sampler whose input is held at the clock edge, or more line current
+  so that a wider input pair costs no coarse-line margin.
 
 
 Edge conditioner
@@ -185,6 +210,14 @@ Encoder
   reset test tests each output bit alone.
 - Yosys ``check -assert`` failed until the kit Liberty was read with
   ``read_liberty -lib``, because it did not know the cells' pin directions.
+- Icarus 13.0 does not accept assignment patterns for structs, so the
+  ``rtl`` bench packs its expected result as ``{code, over}``.
+- In the stock flow, the longest path arrives 14.78 ns after the clock at the
+  slow library (ss, 1.60 V, -40 C, 5% derate), through 13 full-adder levels.
+  The kit has no Liberty at 1.71 V, so the slow corner is timed at 1.60 V and
+  the fast one at ff, 1.95 V, 100 C, which gave 6 ps less hold slack than ff,
+  1.95 V, -40 C on the same layout. The platform has one RC model, so both
+  corners use the same extracted parasitics.
 
 Layout of the line and mirror
 -----------------------------
@@ -260,6 +293,24 @@ Benches
   ``spacing_spread_pct``), and the samplers' odd and even offsets differ by
   about 6 ps at tt; neither alone gives half an LSB, and the cause is not
   isolated yet. The row is met with 0.09 LSB to spare.
+- The ``model`` bench later found the cause of that misfit. At ss_cold the odd
+  and even sampler thresholds are 54 ps apart (Sampler, above), so codes
+  alternate wide and narrow by 0.8 LSB.
+- The ``dnl`` bench's search bracket reaches 100 ps ahead of each tap, which
+  holds at tt, where that bench runs. The odd thresholds sit about 102 ps ahead
+  of their taps at ss_cold. The ``model`` bench, which runs at every corner,
+  searches from 250 ps ahead to 50 ps behind in nine steps (0.59 ps). Both
+  decks share ``benches/taps.inc`` and set only their brackets.
+- An idle walk of the whole converter at default tolerances with 100 ps steps
+  gave a fine LSB of 47.48 ps at tt, against 46.48 ps with 1 ps steps. With
+  ``trtol=1`` it gives 46.54 ps, which the ``model`` bench uses. The transfer
+  benches' own first walk still runs at default tolerances and reads about 2%
+  high (47.48 ps at tt in CI), which tilts their residuals by up to 0.6 LSB over
+  the range. Their rows are met as they stand, and they were left unchanged.
+- The model's LSB was first the mean width of codes 1 to 31. Code 31 with
+  ``over`` clear ends at tap 32, an even tap, so the odd and even step biased
+  that mean by 3.3% at ss_cold. The LSB is now the mean width of codes 1 to 30,
+  whose ends are taps 1 and 31, and the walk's reference spans the same taps.
 
 - In the ngspice control language ``>`` and ``<`` redirect output, so a
   comparison written with them silently writes a file. Comparisons are written

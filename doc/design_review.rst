@@ -5,7 +5,9 @@ The plan was reviewed before design work by reading and hand calculation, with
 no simulation. Every finding below held for the plan and changed it. The last
 column names the test or run that now covers it. Rows 11 to 15 come from a
 second review of the plan, revised with the figures of the first schematic, and
-rows R1 to R7 from a review of that schematic against its own runs.
+rows R1 to R7 from a review of that schematic against its own runs. Rows R8
+and R9 come from the model's runs at every corner, and R8 is not fixed in this
+revision.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +191,22 @@ rows R1 to R7 from a review of that schematic against its own runs.
      - CI prints its wall and CPU time and each bench's core-minutes, held to
        200 CPU-minutes.
      - ``.ci/run`` log
+   * - R8
+     - At ss_cold the samplers of rising (odd) taps fire 102 ps ahead of their
+       taps and those of falling taps 48 ps, so fine codes alternate 0.18 and
+       1.82 LSB wide (model DNL 0.86 LSB). ``dnl_fine`` runs at tt only and
+       cannot see it; it gave the 0.91 LSB fine transfer error at ss_cold.
+     - high
+     - None in this revision. A wider input pair meets the row but costs the
+       coarse line's margin, and a sampler that holds its input at the clock
+       edge is the fix proposed. Listed in ``signoff/pending`` with three
+       attempts.
+     - ``model`` (``model_dnl`` at every corner)
+   * - R9
+     - The ``dnl`` bench's search bracket reaches 100 ps ahead of each tap,
+       and the odd thresholds sit 102 ps ahead at ss_cold, so a bench at
+       other corners would stop on its bracket.
+     - medium
+     - The ``model`` bench shares the deck and searches 250 ps ahead to 50 ps
+       behind; a threshold in the last step at either end still fails.
+     - ``model`` at every corner

@@ -1,0 +1,436 @@
+kerf-tdc datasheet
+==================
+
+kerf-tdc is a 5-bit flash time-to-digital converter for SKY130 1.8 V core
+devices. It measures the time from a rising edge of ``ref`` to a rising edge
+of ``fb`` and is meant as the phase detector of a low-power all-digital PLL.
+The ``range`` pin selects a fine LSB of 38 to 60 ps or a coarse LSB of about
+four times that, without trim, because both LSBs come from one ratioed bias
+mirror built of the same unit transistor as the line.
+
+::
+
+            +-------------------+  start   +---------------------------------+
+ ref ------>|                   |--------->| dummy | 32 starved cells | dummy |
+            | edge conditioner  |          +---------------------------------+
+ fb  ------>|  (matched chains) |  stop        | d1 ... d32      ^ vbn, vbp
+            +-------------------+----+         v                 |
+                    |                |   +-----------------+  +-------------+
+                    |  clock driver  +-->| 32 StrongARM    |  | ratioed     |<-- ibias
+                    |  (sclk spine)      | samplers vs vref|  | bias mirror |<-- range
+                    |                    +-----------------+  +-------------+
+                    |                          | q1 ... q32
+                    |                    +-----------------+
+                    +------------------->| encoder (RTL)   |--> code[4:0], over
+                         register clock  +-----------------+<-- rst_n
+
+A rising ``ref`` sends an edge down the current-starved line, one LSB a tap.
+The rising ``fb`` fires the 32 samplers, which compare each tap with
+``vref`` (vdd/2) and hold their decisions. The encoder filters bubbles with a
+majority of three, counts the ones and registers the result on the next rising
+``fb``.
+
+Sources of the figures
+----------------------
+
+Each figure below names its bench. Unless stated otherwise it comes from the
+``signoff run signoff/kerf_tdc.toml`` of ``.ci/run`` at this revision, with the
+line and bias mirror simulated from their drawn layout (Magic extraction,
+fingers merged by ``make extract``) and every other block as schematic with
+estimated wire loads. Figures marked *model* come from ``kerf/model.py`` fed by
+block simulations of the same run. Minimum and maximum are taken over the
+corners below, and typical is tt. Where a row has mismatch samples, σ is given
+for the samples named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.71 V
+     - -40 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.89 V
+     - 85 C
+     - low
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.71 to 1.89 V, -40 to 85 C
+   * - ``ref``
+     - input
+     - reference clock, 50 MHz, duty 45 to 55%; its rising edge is the start edge
+   * - ``fb``
+     - input
+     - feedback clock, 50 MHz, duty 45 to 55%; its rising edge is the stop edge
+   * - ``range``
+     - input
+     - 0 selects the fine LSB, 1 the coarse LSB
+   * - ``ibias``
+     - input
+     - 20 uA sunk into the pin; the pin sits at 0.63 to 0.74 V
+   * - ``rst_n``
+     - input
+     - asynchronous active-low reset of the output register
+   * - ``code[4:0]``
+     - output
+     - binary code of the previous conversion, registered on the rising ``fb``
+   * - ``over``
+     - output
+     - registered overflow, set when the edge has passed all 32 taps
+
+Transfer function and timing
+----------------------------
+
+The code of a conversion is ``floor(Δt / LSB) + offset``, where Δt is the time
+from the rising ``ref`` to the rising ``fb``. The offset comes from the stop
+clock's insertion delay, the sampler aperture and the conditioner mismatch. It
+is fixed at each corner and is given in the table below. A stop edge earlier
+than ``-offset`` LSB reads code 0, and one past the last tap reads code 31 with
+``over`` set, so the input range is ``-offset`` to ``31 - offset`` LSB.
+
+``code`` and ``over`` change only on a rising ``fb``, and then show the
+conversion taken at the previous rising ``fb`` (a latency of one period).
+``rst_n`` low clears both at once, without a clock.
+
+A falling ``ref`` clears the line before the next start edge. A stop edge that
+lands while the line clears finds the first taps reset and the last still
+set. The encoder reads that pattern (filtered bit 1 clear, bit 32 set) as an
+early stop, code 0 with ``over`` clear, so the characteristic wraps at the fall
+of ``ref`` rather than running backwards.
+
+Range change
+------------
+
+``range`` may change at most once every 100 ns. Conversions in the first 80 ns
+after a change are not valid, because the mirror's ``vbn`` and ``vbp`` need
+that long to settle within 1 mV. The ``line`` bench steps ``range`` both ways
+and prints the error left 80 ns after each change.
+
+Electrical characteristics
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Bench figure
+     - Min
+     - Typ
+     - Max
+     - σ under mismatch
+     - Unit
+   * - Fine LSB
+     - ``line.lsb_fine_ps``
+     - 38.0
+     - 46.5
+     - 59.6
+     - 0.65 to 0.98% (``walk``)
+     - ps
+   * - Coarse LSB
+     - ``line.lsb_coarse_ps``
+     - 149.6
+     - 172.4
+     - 228.0
+     - 2.5 to 2.9% (``walk``)
+     - ps
+   * - Range ratio, coarse to fine
+     - ``line.range_ratio``
+     - 3.70
+     - 3.70
+     - 3.94
+     - 2.6 to 2.9% (``walk``)
+     - 
+   * - Fine full scale, 31 LSB
+     - ``line.full_scale_ns``
+     - 1.18
+     - 1.44
+     - 1.85
+     - 
+     - ns
+   * - Coarse line, 34 stages, samplers evaluating
+     - ``line.coarse_line_ns``
+     - 5.14
+     - 5.91
+     - 7.88
+     - 2.4 to 2.8% (``walk``)
+     - ns
+   * - Code offset, fine
+     - ``transfer_fine.code_offset_lsb``
+     - 3.48
+     - 3.66
+     - 3.86
+     - 
+     - LSB
+   * - Code offset, coarse
+     - ``transfer_coarse.code_offset_lsb``
+     - 0.21
+     - 0.70
+     - 0.74
+     - 
+     - LSB
+   * - Largest transfer error, fine, 16 points
+     - ``transfer_fine.max_error_lsb``
+     - 0.49
+     - 0.49
+     - 0.91
+     - 
+     - LSB
+   * - Largest transfer error, coarse, 16 points
+     - ``transfer_coarse.max_error_lsb``
+     - 0.47
+     - 0.53
+     - 0.53
+     - 
+     - LSB
+   * - Code reversals, both ranges
+     - ``transfer_*.reversals``
+     - 0
+     - 0
+     - 0
+     - 
+     - 
+   * - Fine DNL, tap delays and sampler offsets on transistors, tt
+     - ``dnl.dnl_max_lsb``
+     - 0.19
+     - 0.31 (mean)
+     - 0.44
+     - 0.063 over 20 samples
+     - LSB
+   * - Fine DNL, model
+     - ``model.dnl_max_lsb``
+     - 0.044
+     - 0.155
+     - 0.862
+     - 
+     - LSB
+   * - Fine INL, model, end-point
+     - ``model.inl_max_lsb``
+     - 0.035
+     - 0.135
+     - 0.879
+     - 
+     - LSB
+   * - Model LSB against the whole converter
+     - ``model.lsb_error_pct``
+     - 0.02
+     - 0.02
+     - 0.21
+     - 
+     - %
+   * - Energy per fine conversion, 50 MHz, tt
+     - ``energy.energy_pj``
+     - 
+     - 17.6
+     - 
+     - 
+     - pJ
+   * - Jitter at tap 32, estimate
+     - ``jitter.jitter_lsb_rms``
+     - 0.0098
+     - 0.0102
+     - 0.0133
+     - 
+     - LSB rms
+   * - Sampler resolve time, 10 mV
+     - ``sampler.resolve_ps``
+     - 185
+     - 252
+     - 454
+     - 
+     - ps
+   * - Sampler clock to output, rail input
+     - ``sampler.clk_to_q_ps``
+     - 124
+     - 153
+     - 197
+     - 
+     - ps
+   * - Sampler input capacitance, evaluating / reset
+     - ``sampler.input_cap_eval_ff``, ``input_cap_reset_ff``
+     - 1.79 / 1.45
+     - 1.91 / 1.47
+     - 1.98 / 1.49
+     - 
+     - fF
+   * - Spine delay, driver input to sampler clock
+     - ``line.spine_delay_ps``
+     - 168
+     - 196
+     - 241
+     - 
+     - ps
+   * - Bias error 80 ns after a range change, ``vbn`` / ``vbp``
+     - ``line.vbn_settle_mv``, ``vbp_settle_mv``
+     - 0.37 / 0.55
+     - 0.37 / 0.83
+     - 0.84 / 1.01
+     - 
+     - mV
+   * - ``ibias`` pin voltage
+     - ``line.ibias_pin_v``
+     - 0.63
+     - 0.68
+     - 0.74
+     - 
+     - V
+
+Notes on the table:
+
+- The line and mirror rows come from the extracted layout, the sampler rows
+  from the sampler's schematic, and the whole-converter rows (``transfer_*``,
+  ``energy``) from the extracted line with every other block as schematic.
+- The σ column is taken over the 10 fixed-seed mismatch samples of the
+  ``walk`` bench at each corner, and gives the least and greatest of the
+  three corners. The ``dnl`` row runs 20 samples at tt only.
+- The model rows are nominal, with no mismatch. The model takes its tap
+  delays and sampler offsets from the ``model`` bench's own block runs at each
+  corner.
+- The fine DNL on the model misses the design's 0.5 LSB at ss_cold (0.862).
+  There the samplers of rising taps fire 54 ps earlier against their taps
+  than those of falling taps, so fine codes alternate wide and narrow. The
+  same effect gives the 0.91 LSB transfer error at ss_cold.
+- At ff_hot, ``vbp`` is still 1.007 mV from its final value 80 ns after a
+  range change, just over the 1 mV aimed at.
+
+Energy and jitter
+-----------------
+
+The energy of one fine conversion at 50 MHz is 17.6 pJ at tt (``energy``, six
+conversions after two settling cycles, all supply current and the 20 uA bias
+counted at vdd), or 0.88 mW. About 7 pJ of it is the bias mirror's standing
+current: the pin's 20 uA and the 181 uA that the front mirror draws from it in
+fine mode at tt (the design currents of ``cells/bias_mirror.spice``).
+
+ngspice's devices make no noise in a transient, so the jitter is an estimate
+from ``.noise`` (``jitter``): each stage's white current noise is integrated
+over its own switching window, and all noise slower than the walk, flicker
+included, is taken as common to the whole line. The estimate at tap 32 is
+0.010 LSB rms at tt and at most 0.013 LSB rms over the corners, against the
+specification's stretch limit of 0.2 LSB.
+
+Layout of the line
+------------------
+
+The delay line and its bias mirror are drawn as one array of identical
+0.5/0.15 um unit transistors, 16,354 um² in all (``layout/tdc_line.py``,
+``make layout``). The 34 delay cells are identical slices at one pitch, the
+mirror's diodes and replica sit in one common-centroid group with dummies, and
+the taps leave on one side at one pitch. ``signoff run signoff/tdc_line.toml``
+passes DRC, LVS and its planted layout fault on it, and gives a fine LSB of
+46.6, 59.4 and 38.0 ps at tt, ss_cold and ff_hot on the extracted line alone.
+
+.. image:: plots/tdc_line_layout.png
+
+Encoder
+-------
+
+The encoder is ``rtl/tdc_encoder.sv``: a majority-of-three bubble filter over
+the 32 sampler outputs (a set sampler is assumed below tap 1 and a clear one
+above tap 32), the ones count of filtered bits 1 to 31, ``over`` from filtered
+bit 32, the clearing rule above, and an output register with an asynchronous
+reset. The ``rtl`` bench checks it in Icarus against a reference model over
+every clean thermometer, every single bubble, every double bubble two or more
+taps apart, every clearing pattern and 1,000 fixed-seed random words, each
+through the register's one-period latency. It reads 0 failures and 0 unknown
+output bits during and after reset.
+
+The ``flow`` bench takes the encoder through the kit's stock OpenROAD flow for
+sky130_fd_sc_hd to a routed layout, timed at the kit's slow (ss, 1.60 V,
+-40 C) and fast (ff, 1.95 V, 100 C) libraries with a 5% derate and the clock
+tree propagated. The kit has no library at 1.71 V or 1.89 V, so these are the
+nearest views outside the specified range. The sampler outputs arrive 0.292 ns
+after the stop edge at the earliest (``line.spine_delay_ps`` plus
+``sampler.clk_to_q_ps`` at ff_hot) and 0.694 ns at the latest
+(``line.spine_delay_ps`` plus ``sampler.resolve_ps`` at ss_cold), and these are
+the input delays of ``flow/constraint.sdc``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Core area
+     - 2,590 um²
+   * - Standard cells (without fill and taps)
+     - 138
+   * - Setup slack, worst of both libraries
+     - 5.31 ns
+   * - Hold slack, worst of both libraries
+     - 0.33 ns
+   * - Detailed-route violations
+     - 0
+
+In the whole converter the encoder is simulated as the kit cells' transistors
+(Yosys netlist, ``make netlist``). ``convert`` reads ``code`` and ``over``
+3 ns after each register edge and finds every conversion right at the three
+corners and under 4 mismatch samples at tt.
+
+Plots
+-----
+
+The transfer curves come from the ``transfer_fine`` and ``transfer_coarse``
+benches (whole converter, extracted line). The ideal line of each corner is
+Δt / LSB plus that corner's offset, with the LSB of the bench's idle walk.
+
+.. image:: plots/transfer_fine.png
+
+.. image:: plots/transfer_coarse.png
+
+The fine LSB and the range ratio at each corner, from ``line`` (nominal) and
+from the 10 mismatch samples of ``walk``, both on the extracted line:
+
+.. image:: plots/lsb_corners.png
+
+DNL and INL by code from the model at the three corners, from each corner's
+``model`` run (``model.txt``), redrawn by ``kerf/model.py``:
+
+.. image:: plots/model_dnl.png
+
+``make plots`` draws these four from the last ``signoff run`` of
+``signoff/kerf_tdc.toml`` (``scripts/plots.py``), and ``layout/tdc_line.py
+--png`` draws the layout.
+
+Limits of this revision
+-----------------------
+
+The rows that this revision misses are listed in ``signoff/pending`` with
+their causes:
+
+- Fine DNL on the model at ss_cold, 0.862 LSB against 0.5 (above). Three
+  attempts on the sampler are recorded in ``doc/design_notes.rst``. A wider
+  input pair meets the row but slows the coarse line past 8.5 ns at the
+  mean + 3σ.
+- Because of it, the planted sampler fault aimed at that row cannot be judged
+  by signoff, although it raises the model's DNL to 1.01, 0.92 and 0.61 LSB at
+  the three corners.
+- At the crossing corners of ``make crossings`` (``doc/crossings.rst``), the
+  range ratio is 2.98 at ss, 1.71 V, 85 C and 5.03 at ff, 1.89 V, -40 C, and
+  four 10 mV sampler decisions fail at ff, 1.89 V, -40 C.
+
+Design targets missed with no row to hold them are the sampler's odd and
+even threshold means (1.1 to 5.3 ps apart over 20 samples at tt against 3 ps),
+the spine's edge at a sampler (65 ps at tt and 77 ps at ss_cold against 60 ps)
+and the energy budget (17.6 pJ against 16 pJ; the limit of 20 pJ is met).

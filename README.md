@@ -8,7 +8,8 @@ encoder registers the thermometer as a 5-bit code one `fb` period later. A
 ratioed bias mirror starves the line at one of two currents, so the `range` pin
 switches the LSB between fine (35 to 70 ps) and coarse (four times fine)
 without trim. The line and its mirror are drawn as one unit array, and every
-bench simulates them extracted.
+bench simulates them extracted. The datasheet, with the electrical
+characteristics, timing and plots, is `doc/datasheet.rst`.
 
 ```
             +-------------------+  start   +---------------------------------+
@@ -51,6 +52,7 @@ with estimated wire loads in `cells/tdc.spice`. signoff labels these rows
 column holds the specification's limit or, for the rows marked project, the
 design's own. Rows with samples give the range over fixed-seed mismatch samples
 at the corner named, or the mean − 3σ and mean + 3σ where the row is held there.
+The encoder's rows are judged once and stand in the tt column.
 
 | Row | Bench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -78,16 +80,35 @@ at the corner named, or the mean − 3σ and mean + 3σ where the row is held th
 | sampler_decisions (project) | `decisions.decision_errors` | 0 | 0 | 0 | 0 |
 | conditioner_match (project) | `conditioner.delay_mismatch_ps` | -5 to 5 ps | -0.51 | 0.38 | -0.94 |
 | conditioner_pins (project) | `conditioner.pin_cap_mismatch_pct` | at most 5% | 0.07 | 0.15 | 0.04 |
+| model_agreement (model) | `model.lsb_error_pct` | at most 5% | 0.02 | 0.21 | 0.06 |
+| inl_model (stretch, model) | `model.inl_max_lsb` | at most 1 LSB | 0.13 | 0.88 | 0.04 |
+| model_dnl (project, model) | `model.dnl_max_lsb` | at most 0.5 LSB | 0.15 | **0.86, missed** | 0.04 |
+| encoder_bench | `rtl.failures` | 0 | 0 | | |
+| encoder_reset | `rtl.reset_unknowns` | 0 | 0 | | |
+| encoder_setup_slack | `flow.setup_slack_ns` | at least 0 | 5.31 | | |
+| encoder_hold_slack | `flow.hold_slack_ns` | at least 0 | 0.33 | | |
+| encoder_routing | `flow.route_violations` | 0 | 0 | | |
 
 `signoff/tdc_line.toml` also passes DRC (KLayout's deck and Magic's), LVS and
 its planted layout fault, and ends with `SIGNOFF PASS`. Its line is 16,354 um²
 (`doc/plots/tdc_line_layout.png`).
 
-The 16 transfer points now visit both parities and phases across the whole
-code. Their error is quantization alone where `floor_misfit_lsb` is 0, as in
-fine mode at tt and coarse mode at ss_cold and ff_hot. In fine mode at ss_cold
-no single offset explains the codes by 0.50 LSB, which brings that error to
-0.91 LSB; its cause is not isolated yet (`doc/design_notes.rst`). The jitter
+The 16 transfer points visit both parities and phases across the whole code.
+Their error is quantization alone where `floor_misfit_lsb` is 0, as in fine
+mode at tt and coarse mode at ss_cold and ff_hot. In fine mode at ss_cold no
+single offset explains the codes by 0.50 LSB, which brings that error to
+0.91 LSB. The model bench shows why: at ss_cold the samplers of rising taps
+fire 54 ps earlier against their taps than those of falling taps, so fine codes
+alternate wide and narrow, and the model's DNL reads 0.86 LSB against the
+design's 0.5. Three attempts on the sampler are in `doc/design_notes.rst`; the
+row stays in `signoff/pending`.
+
+The model rows run the model on tap delays and sampler offsets that the
+`model` bench simulates at each corner (extracted line, nominal), and compare
+its mean fine LSB with an idle walk of the whole converter. The encoder rows
+come from the `rtl` bench in Icarus and from the `flow` bench, the kit's stock
+OpenROAD flow timed at the slow and fast libraries with a 5% derate
+(`doc/datasheet.rst`, Encoder). The jitter
 figure is an estimate from `.noise`, because ngspice's devices are silent in a
 transient. It adds each stage's white current noise over its own switching
 window, and takes all noise slower than the walk, flicker included, as common to
@@ -96,9 +117,11 @@ the whole line, which overstates it.
 The crossing runs of `make crossings` (`doc/crossings.rst`) miss three rows: the
 walk's range ratio at ss, 1.71 V, 85 C (2.98) and at ff, 1.89 V, -40 C (5.03),
 and four 10 mV sampler decisions at ff, 1.89 V, -40 C. They stand in
-`signoff/pending` with their causes, as do the model, the encoder's bench around
-its reference model, the OpenROAD flow, two planted faults and the datasheet,
-which are not built yet.
+`signoff/pending` with their causes, as does the planted sampler fault on the
+model's DNL row, which signoff cannot judge while that row misses at ss_cold
+(under the fault the model reads 1.01, 0.92 and 0.61 LSB at tt, ss_cold and
+ff_hot). The other three planted faults (the coarse diode count, the tap labels
+and the encoder's bubble filter) are caught.
 
 The whole of `.ci/run` took 17 min 15 s on this 8-core machine and 118.6
 minutes of CPU (its own `times` count of every finished child), from a clean
@@ -127,8 +150,8 @@ ngspice run, summed):
 ## Use
 
 The project needs the `signoff` command, ngspice, Magic, Netgen, Yosys (with
-`read_slang`), Icarus Verilog, OpenROAD and the SKY130 kit under `PDK_ROOT`, as
-on the `chip` machines. `signoff` is the project's sign-off: only a last line of
+`read_slang`), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME`, and the SKY130 kit under `PDK_ROOT`, as on the `chip` machines. `signoff` is the project's sign-off: only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`.
 
@@ -139,7 +162,7 @@ extracted line:
 make setup convert
 ```
 
-Run the tests (pytest, the encoder's Icarus test, the encoder netlist, the
+Run the tests (pytest, the encoder's Icarus bench, the encoder netlist, the
 drawn line and its extraction, and `signoff run` on every configuration in
 `signoff/`, then the pending list):
 
@@ -155,6 +178,7 @@ Other targets:
 | `make extract` | extracts the drawn line with Magic through `signoff extract` and merges each device's fingers into `build/extracted/tdc_line_nf.spice`, the netlist that both configurations simulate |
 | `make crossings` | runs the blocks' shortest benches at the crossing corners of `crossings/kerf_tdc.toml`, outside CI, and writes `doc/crossings.rst` |
 | `make tables` | writes the device and delay tables to `build/tables/` and redraws the plots in `doc/plots/` |
+| `make plots` | redraws the datasheet's plots in `doc/plots/` from the last `signoff run` of `signoff/kerf_tdc.toml` (`scripts/plots.py`) |
 
 `.venv/bin/python layout/tdc_line.py --png` redraws `doc/plots/tdc_line_layout.png`.
 Every Python package named by the specification (numpy, scipy, pytest, gdstk)
@@ -167,10 +191,11 @@ is served, so none was substituted; matplotlib draws the plots.
 | `cells/` | one SPICE subcircuit a block; `tdc.spice` is the level above with the estimated wire loads of the blocks that stay schematic |
 | `layout/` | the line and mirror's drawing script and the finger merge of its extraction |
 | `rtl/` | the encoder in SystemVerilog |
-| `benches/` | ngspice decks, one a bench of `signoff/kerf_tdc.toml` |
-| `kerf/` | measurement code that the benches' post scripts call |
-| `scripts/` | device and delay tables, encoder netlist, CPU table, crossing table |
+| `benches/` | ngspice decks, one a bench of `signoff/kerf_tdc.toml`, the decks of the `model` bench, and the encoder's Icarus bench (`benches/rtl/`) |
+| `kerf/` | measurement code that the benches' post scripts call, and the converter's model (`model.py`) with its bench (`model_bench.py`) |
+| `scripts/` | device and delay tables, encoder netlist, CPU table, crossing table, datasheet plots |
+| `flow/` | the encoder's stock OpenROAD flow: settings, constraints and the script of the `flow` bench |
 | `signoff/` | sign-off configurations (`kerf_tdc.toml`, kind models; `tdc_line.toml`, kind analog), locked limits and the pending list |
 | `crossings/` | the crossing corners, kept out of `signoff/` so that CI does not run them |
-| `tests/` | pytest tests and their cases, the encoder's Icarus test, planted faults |
-| `doc/` | design review, design notes, crossing runs and plots |
+| `tests/` | pytest tests and their cases, planted faults |
+| `doc/` | datasheet, design review, design notes, crossing runs and plots |
