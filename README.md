@@ -123,36 +123,42 @@ model's DNL row, which signoff cannot judge while that row misses at ss_cold
 ff_hot). The other three planted faults (the coarse diode count, the tap labels
 and the encoder's bubble filter) are caught.
 
-The whole of `.ci/run` took 17 min 15 s on this 8-core machine and 118.6
+The whole of `.ci/run` took 18 min 42 s on this 8-core machine and 109.1
 minutes of CPU (its own `times` count of every finished child), from a clean
-clone with an empty HOME, and ended with `SIGNOFF OPEN` for `kerf_tdc` and
-`SIGNOFF PASS` for `tdc_line`. Each bench's share, printed by `.ci/run` from the
-run folders (`scripts/cpu_table.py`, the wall time of each single-threaded
-ngspice run, summed):
+clone of revision 4311673 with an empty HOME, and ended with `SIGNOFF OPEN` for
+`kerf_tdc` and `SIGNOFF PASS` for `tdc_line`. The commit after it changes
+documentation only. Each bench's share, printed by `.ci/run` from the run
+folders (`scripts/cpu_table.py`, the wall time of each single-threaded run,
+summed):
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| transfer_fine | 3 | 24.7 |
-| convert (3 corners and 4 samples) | 7 | 24.6 |
-| dnl (20 samples) | 20 | 24.6 |
-| transfer_coarse | 3 | 23.1 |
-| walk (10 samples at 3 corners) | 30 | 8.2 |
-| energy | 1 | 4.0 |
+| convert (3 corners and 4 samples) | 7 | 20.9 |
+| transfer_fine | 3 | 19.5 |
+| transfer_coarse | 3 | 18.9 |
+| dnl (20 samples) | 20 | 18.2 |
+| walk (10 samples at 3 corners) | 30 | 7.0 |
+| model | 3 | 5.6 |
+| model under the planted sampler fault | 3 | 5.3 |
 | sampler | 3 | 3.3 |
-| line | 3 | 1.6 |
+| energy | 1 | 3.0 |
+| flow (OpenROAD, one core) | 1 | 1.5 |
 | line in `tdc_line.toml` | 3 | 1.1 |
-| line under the planted circuit fault | 3 | 1.0 |
-| conditioner | 3 | 0.4 |
+| line | 3 | 1.0 |
+| line under the planted coarse-unit fault | 3 | 1.0 |
+| conditioner | 3 | 0.3 |
 | decisions | 3 | 0.2 |
+| rtl, and rtl under the planted encoder fault | 2 | 0.2 |
 | jitter (`.noise`) | 3 | 0.0 |
-| all simulations | 85 | 116.8 |
+| all runs | 94 | 107.1 |
 
 ## Use
 
 The project needs the `signoff` command, ngspice, Magic, Netgen, Yosys (with
 `read_slang`), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under
-`FLOW_HOME`, and the SKY130 kit under `PDK_ROOT`, as on the `chip` machines. `signoff` is the project's sign-off: only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
+`FLOW_HOME`, and the SKY130 kit under `PDK_ROOT`, as on the `chip` machines.
+`signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`.
 
 Set up, then run the main job, the `convert` bench at the typical corner on the
