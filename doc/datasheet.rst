@@ -422,7 +422,8 @@ their causes:
 - Fine DNL on the model at ss_cold, 0.862 LSB against 0.5 (above). Three
   attempts on the sampler are recorded in ``doc/design_notes.rst``. A wider
   input pair meets the row but slows the coarse line past 8.5 ns at the
-  mean + 3σ.
+  mean + 3σ. A sampler that holds its input at the clock edge meets it too in
+  a trial, but loads each tap with 3 fF in reset.
 - Because of it, the planted sampler fault aimed at that row cannot be judged
   by signoff, although it raises the model's DNL to 1.01, 0.92 and 0.61 LSB at
   the three corners.

@@ -182,11 +182,20 @@ Sampler, reference and clock driver
      against 8.5, while four 10 mV decisions fail at tt and at ff_hot until
      the dummies are sized again.
 
-  A quick prototype with a transmission gate ahead of each input, to hold the
-  tap at the clock edge, gave thresholds that jumped along the line (1.04 LSB
-  at ff_hot) and was not pursued. The row stays in ``signoff/pending``. It
-  needs a sampler whose input is held at the clock edge, or more line current
-  so that a wider input pair costs no coarse-line margin.
+  A fourth trial, outside the tree and not adopted, held each input at the
+  clock edge. A transmission gate never turned both its devices off at once,
+  so the device that closed last went on tracking one tap direction, and at
+  ss_cold the even thresholds left the search bracket. A single low-threshold
+  nfet switch on each input, with the StrongARM started one inverter later and
+  two long, narrow devices on each held node to return the switch's and the
+  input pair's charge, gave ``model.dnl_max_lsb`` of 0.26, 0.40 and 0.19 at tt,
+  ss_cold and ff_hot. It kept ``decisions`` at 0, ``resolve_ps`` at 480 ps at
+  ss_cold and the walk's coarse line at 7.84 ns (+3σ, ss_cold). It puts
+  2.9 to 3.1 fF on the tap in reset, though, against the 2 fF budget, and its
+  odd and even means are 9.9 ps apart at ss_cold, so it was not adopted
+  without the whole converter's benches. The row stays in
+  ``signoff/pending``. The held-input sampler is the fix to carry on with,
+  once its reset load is brought to about 1.5 fF.
 
 
 Edge conditioner

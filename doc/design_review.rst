@@ -198,8 +198,9 @@ revision.
        cannot see it; it gave the 0.91 LSB fine transfer error at ss_cold.
      - high
      - None in this revision. A wider input pair meets the row but costs the
-       coarse line's margin, and a sampler that holds its input at the clock
-       edge is the fix proposed. Listed in ``signoff/pending`` with three
+       coarse line's margin. A sampler that holds its input at the clock edge
+       meets it in a trial, but loads each tap with 3 fF in reset, so it is
+       the fix to carry on with. Listed in ``signoff/pending`` with three
        attempts.
      - ``model`` (``model_dnl`` at every corner)
    * - R9
