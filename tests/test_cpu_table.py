@@ -36,11 +36,12 @@ def test_fault_runs_are_kept_apart(tmp_path):
     assert minutes["faults/short:line"] == pytest.approx(1.0)
 
 
-def test_deck_without_log_fails(tmp_path):
+@pytest.mark.parametrize("first, last", cpu_table.RUNS)
+def test_run_without_log_fails(tmp_path, first, last):
     folder = tmp_path / "spec" / "line" / "tt"
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("* deck\n")
-    with pytest.raises(ValueError):
+    (folder / first).write_text("started\n")
+    with pytest.raises(ValueError, match=last):
         cpu_table.table(tmp_path)
 
 
@@ -68,11 +69,3 @@ def test_command_benches_are_counted(tmp_path):
     minutes, runs = cpu_table.table(tmp_path)
     assert minutes["model"] == pytest.approx(1.5)
     assert runs["model"] == 1
-
-
-def test_command_without_log_fails(tmp_path):
-    folder = tmp_path / "spec" / "flow" / "tt"
-    folder.mkdir(parents=True)
-    (folder / "command.log.cmd").write_text("sh flow/run.sh\n")
-    with pytest.raises(ValueError):
-        cpu_table.table(tmp_path)
