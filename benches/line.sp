@@ -17,6 +17,8 @@ cbias vdd ibias_pin 1p
 .param half_period=10n clock_lead=2n edge=50p
 .csparam t_stop={t_stop}
 .csparam half={vdd/2}
+.csparam tenth={vdd/10}
+.csparam ninth_tenths={vdd*9/10}
 vstart_src start_src 0 pwl(0 0
 + {t_fine} 0 {t_fine+edge} {vdd} {t_fine+half_period/2} {vdd} {t_fine+half_period/2+edge} 0
 + {t_coarse} 0 {t_coarse+edge} {vdd}
@@ -35,6 +37,7 @@ xbuf_start start_src vss vss vdd_bench vdd_bench start sky130_fd_sc_hd__buf_4
 xbuf_range range_src vss vss vdd_bench vdd_bench range sky130_fd_sc_hd__buf_2
 xbuf_clock clock_src vss vss vdd_bench vdd_bench clock_in sky130_fd_sc_hd__buf_4
 xclock clock_in sclk vdd vss clock_driver
+xspine sclk sclk1 sclk2 sclk3 sclk4 sclk5 sclk6 sclk7 sclk8 sclk9 sclk10 sclk11 sclk12 sclk13 sclk14 sclk15 sclk16 sclk17 sclk18 sclk19 sclk20 sclk21 sclk22 sclk23 sclk24 sclk25 sclk26 sclk27 sclk28 sclk29 sclk30 sclk31 sclk32 vss clock_spine
 
 * LINE AND REFERENCE
 xline start ibias_pin range d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 vdd vss tdc_line
@@ -42,38 +45,38 @@ xreference vref vdd vss vref
 
 * SAMPLERS
 * Even taps fall as a rising edge passes, so their samplers take vref on the positive input.
-xs1 sclk d1 vref q1 qb1 vdd vss strongarm_ff
-xs2 sclk vref d2 q2 qb2 vdd vss strongarm_ff
-xs3 sclk d3 vref q3 qb3 vdd vss strongarm_ff
-xs4 sclk vref d4 q4 qb4 vdd vss strongarm_ff
-xs5 sclk d5 vref q5 qb5 vdd vss strongarm_ff
-xs6 sclk vref d6 q6 qb6 vdd vss strongarm_ff
-xs7 sclk d7 vref q7 qb7 vdd vss strongarm_ff
-xs8 sclk vref d8 q8 qb8 vdd vss strongarm_ff
-xs9 sclk d9 vref q9 qb9 vdd vss strongarm_ff
-xs10 sclk vref d10 q10 qb10 vdd vss strongarm_ff
-xs11 sclk d11 vref q11 qb11 vdd vss strongarm_ff
-xs12 sclk vref d12 q12 qb12 vdd vss strongarm_ff
-xs13 sclk d13 vref q13 qb13 vdd vss strongarm_ff
-xs14 sclk vref d14 q14 qb14 vdd vss strongarm_ff
-xs15 sclk d15 vref q15 qb15 vdd vss strongarm_ff
-xs16 sclk vref d16 q16 qb16 vdd vss strongarm_ff
-xs17 sclk d17 vref q17 qb17 vdd vss strongarm_ff
-xs18 sclk vref d18 q18 qb18 vdd vss strongarm_ff
-xs19 sclk d19 vref q19 qb19 vdd vss strongarm_ff
-xs20 sclk vref d20 q20 qb20 vdd vss strongarm_ff
-xs21 sclk d21 vref q21 qb21 vdd vss strongarm_ff
-xs22 sclk vref d22 q22 qb22 vdd vss strongarm_ff
-xs23 sclk d23 vref q23 qb23 vdd vss strongarm_ff
-xs24 sclk vref d24 q24 qb24 vdd vss strongarm_ff
-xs25 sclk d25 vref q25 qb25 vdd vss strongarm_ff
-xs26 sclk vref d26 q26 qb26 vdd vss strongarm_ff
-xs27 sclk d27 vref q27 qb27 vdd vss strongarm_ff
-xs28 sclk vref d28 q28 qb28 vdd vss strongarm_ff
-xs29 sclk d29 vref q29 qb29 vdd vss strongarm_ff
-xs30 sclk vref d30 q30 qb30 vdd vss strongarm_ff
-xs31 sclk d31 vref q31 qb31 vdd vss strongarm_ff
-xs32 sclk vref d32 q32 qb32 vdd vss strongarm_ff
+xs1 sclk1 d1 vref q1 qb1 vdd vss strongarm_ff
+xs2 sclk2 vref d2 q2 qb2 vdd vss strongarm_ff
+xs3 sclk3 d3 vref q3 qb3 vdd vss strongarm_ff
+xs4 sclk4 vref d4 q4 qb4 vdd vss strongarm_ff
+xs5 sclk5 d5 vref q5 qb5 vdd vss strongarm_ff
+xs6 sclk6 vref d6 q6 qb6 vdd vss strongarm_ff
+xs7 sclk7 d7 vref q7 qb7 vdd vss strongarm_ff
+xs8 sclk8 vref d8 q8 qb8 vdd vss strongarm_ff
+xs9 sclk9 d9 vref q9 qb9 vdd vss strongarm_ff
+xs10 sclk10 vref d10 q10 qb10 vdd vss strongarm_ff
+xs11 sclk11 d11 vref q11 qb11 vdd vss strongarm_ff
+xs12 sclk12 vref d12 q12 qb12 vdd vss strongarm_ff
+xs13 sclk13 d13 vref q13 qb13 vdd vss strongarm_ff
+xs14 sclk14 vref d14 q14 qb14 vdd vss strongarm_ff
+xs15 sclk15 d15 vref q15 qb15 vdd vss strongarm_ff
+xs16 sclk16 vref d16 q16 qb16 vdd vss strongarm_ff
+xs17 sclk17 d17 vref q17 qb17 vdd vss strongarm_ff
+xs18 sclk18 vref d18 q18 qb18 vdd vss strongarm_ff
+xs19 sclk19 d19 vref q19 qb19 vdd vss strongarm_ff
+xs20 sclk20 vref d20 q20 qb20 vdd vss strongarm_ff
+xs21 sclk21 d21 vref q21 qb21 vdd vss strongarm_ff
+xs22 sclk22 vref d22 q22 qb22 vdd vss strongarm_ff
+xs23 sclk23 d23 vref q23 qb23 vdd vss strongarm_ff
+xs24 sclk24 vref d24 q24 qb24 vdd vss strongarm_ff
+xs25 sclk25 d25 vref q25 qb25 vdd vss strongarm_ff
+xs26 sclk26 vref d26 q26 qb26 vdd vss strongarm_ff
+xs27 sclk27 d27 vref q27 qb27 vdd vss strongarm_ff
+xs28 sclk28 vref d28 q28 qb28 vdd vss strongarm_ff
+xs29 sclk29 d29 vref q29 qb29 vdd vss strongarm_ff
+xs30 sclk30 vref d30 q30 qb30 vdd vss strongarm_ff
+xs31 sclk31 d31 vref q31 qb31 vdd vss strongarm_ff
+xs32 sclk32 vref d32 q32 qb32 vdd vss strongarm_ff
 
 * WIRES
 * Tap wires from the line's pins to the samplers, about 5 um of metal 2 each.
@@ -110,7 +113,6 @@ cw_d30 d30 vss 1f
 cw_d31 d31 vss 1f
 cw_d32 d32 vss 1f
 cw_start start vss 2f
-cw_sclk sclk vss 32f
 cw_vref vref vss 20f
 * Sampler outputs to the encoder, about 10 um each.
 cw_q1 q1 vss 2f
@@ -150,16 +152,34 @@ cw_q32 q32 vss 2f
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save v(vdd) v(start) v(range) v(clock_in) v(sclk) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(xline.dend) v(xline.vbn) v(xline.vbp) v(ibias_pin)
+save v(vdd) v(start) v(range) v(clock_in) v(sclk) v(sclk1) v(sclk2) v(sclk3) v(sclk4) v(sclk5) v(sclk6) v(sclk7) v(sclk8) v(sclk9) v(sclk10) v(sclk11) v(sclk12) v(sclk13) v(sclk14) v(sclk15) v(sclk16) v(sclk17) v(sclk18) v(sclk19) v(sclk20) v(sclk21) v(sclk22) v(sclk23) v(sclk24) v(sclk25) v(sclk26) v(sclk27) v(sclk28) v(sclk29) v(sclk30) v(sclk31) v(sclk32) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(xline.dend) v(xline.vbn) v(xline.vbp) v(ibias_pin)
 tran 10p $&t_stop 0 1n
 
-* SPINE DELAY
-* From the driver's input to the samplers' clock, loaded by all 32 samplers; with the samplers'
-* clock-to-output delay this sets the encoder's input delays.
+* SPINE
+* Driver input to the first sampler's clock, which with the samplers' clock-to-output delay sets
+* the encoder's input delays; the spread of the 32 clocks' 50% crossings, which with the feed at
+* sampler 1 runs from the first to the last; and the slowest 10-90% edge, the farthest sampler's.
 meas tran t_clock_in when v(clock_in)=$&half rise=1
-meas tran t_spine when v(sclk)=$&half rise=1
-let spine_delay_ps = (t_spine - t_clock_in)*1e12
+let arrival = vector(32)
+let edge = vector(32)
+let k = 1
+while k le 32
+  unlet t_half
+  unlet t_low
+  unlet t_high
+  meas tran t_half when v(sclk$&k)=$&half rise=1
+  meas tran t_low when v(sclk$&k)=$&tenth rise=1
+  meas tran t_high when v(sclk$&k)=$&ninth_tenths rise=1
+  let arrival[k - 1] = t_half
+  let edge[k - 1] = t_high - t_low
+  let k = k + 1
+end
+let spine_delay_ps = (arrival[0] - t_clock_in)*1e12
+let spine_skew_ps = (vecmax(arrival) - vecmin(arrival))*1e12
+let spine_edge_ps = vecmax(edge)*1e12
 print spine_delay_ps
+print spine_skew_ps
+print spine_edge_ps
 
 wrdata line.txt v(vdd) v(start) v(range) v(sclk) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d17) v(d18) v(d19) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26) v(d27) v(d28) v(d29) v(d30) v(d31) v(d32) v(xline.dend) v(xline.vbn) v(xline.vbp) v(ibias_pin)
 .endc

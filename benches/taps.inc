@@ -56,108 +56,78 @@ cw_d31 d31 vss 1f
 cw_d32 d32 vss 1f
 
 * SAMPLER CLOCKS
-* Each sampler has a clock of its own, so that all 32 thresholds are searched at once. The
-* sampling instant moves with the clock slope, so each clock copies the spine's edge at a
-* sampler at tt (clock driver, 32 samplers and 32 fF): a 37 ps ramp through 27.5 ps of RC
-* matches it within 2.5 ps at every tenth of the swing. tcN is the 50% crossing.
-.param ramp=37p rc_delay=39.6p
+* Each sampler has a clock of its own, so that all 32 thresholds are searched at once. Each clock
+* is a copy of the clock driver and spine as that sampler sees them (sampler_clock.inc), on
+* transistors at the corner being run, so the sampling instant follows the spine's edge and its
+* delay at each position. tcN is the 50% crossing of copy N's input, which stands for stage 1 of
+* the driver, and every threshold is timed from that common input.
+.include sampler_clock.inc
+.param ramp=120p
 .param tc1=100n tc2=100n tc3=100n tc4=100n tc5=100n tc6=100n tc7=100n tc8=100n tc9=100n tc10=100n tc11=100n tc12=100n tc13=100n tc14=100n tc15=100n tc16=100n tc17=100n tc18=100n tc19=100n tc20=100n tc21=100n tc22=100n tc23=100n tc24=100n tc25=100n tc26=100n tc27=100n tc28=100n tc29=100n tc30=100n tc31=100n tc32=100n
-vclk1 clk1_ramp 0 pwl(0 0 {tc1-rc_delay} 0 {tc1-rc_delay+ramp} {vdd})
-rclk1 clk1_ramp clk1 260
-cclk1 clk1 vss 100f
-vclk2 clk2_ramp 0 pwl(0 0 {tc2-rc_delay} 0 {tc2-rc_delay+ramp} {vdd})
-rclk2 clk2_ramp clk2 260
-cclk2 clk2 vss 100f
-vclk3 clk3_ramp 0 pwl(0 0 {tc3-rc_delay} 0 {tc3-rc_delay+ramp} {vdd})
-rclk3 clk3_ramp clk3 260
-cclk3 clk3 vss 100f
-vclk4 clk4_ramp 0 pwl(0 0 {tc4-rc_delay} 0 {tc4-rc_delay+ramp} {vdd})
-rclk4 clk4_ramp clk4 260
-cclk4 clk4 vss 100f
-vclk5 clk5_ramp 0 pwl(0 0 {tc5-rc_delay} 0 {tc5-rc_delay+ramp} {vdd})
-rclk5 clk5_ramp clk5 260
-cclk5 clk5 vss 100f
-vclk6 clk6_ramp 0 pwl(0 0 {tc6-rc_delay} 0 {tc6-rc_delay+ramp} {vdd})
-rclk6 clk6_ramp clk6 260
-cclk6 clk6 vss 100f
-vclk7 clk7_ramp 0 pwl(0 0 {tc7-rc_delay} 0 {tc7-rc_delay+ramp} {vdd})
-rclk7 clk7_ramp clk7 260
-cclk7 clk7 vss 100f
-vclk8 clk8_ramp 0 pwl(0 0 {tc8-rc_delay} 0 {tc8-rc_delay+ramp} {vdd})
-rclk8 clk8_ramp clk8 260
-cclk8 clk8 vss 100f
-vclk9 clk9_ramp 0 pwl(0 0 {tc9-rc_delay} 0 {tc9-rc_delay+ramp} {vdd})
-rclk9 clk9_ramp clk9 260
-cclk9 clk9 vss 100f
-vclk10 clk10_ramp 0 pwl(0 0 {tc10-rc_delay} 0 {tc10-rc_delay+ramp} {vdd})
-rclk10 clk10_ramp clk10 260
-cclk10 clk10 vss 100f
-vclk11 clk11_ramp 0 pwl(0 0 {tc11-rc_delay} 0 {tc11-rc_delay+ramp} {vdd})
-rclk11 clk11_ramp clk11 260
-cclk11 clk11 vss 100f
-vclk12 clk12_ramp 0 pwl(0 0 {tc12-rc_delay} 0 {tc12-rc_delay+ramp} {vdd})
-rclk12 clk12_ramp clk12 260
-cclk12 clk12 vss 100f
-vclk13 clk13_ramp 0 pwl(0 0 {tc13-rc_delay} 0 {tc13-rc_delay+ramp} {vdd})
-rclk13 clk13_ramp clk13 260
-cclk13 clk13 vss 100f
-vclk14 clk14_ramp 0 pwl(0 0 {tc14-rc_delay} 0 {tc14-rc_delay+ramp} {vdd})
-rclk14 clk14_ramp clk14 260
-cclk14 clk14 vss 100f
-vclk15 clk15_ramp 0 pwl(0 0 {tc15-rc_delay} 0 {tc15-rc_delay+ramp} {vdd})
-rclk15 clk15_ramp clk15 260
-cclk15 clk15 vss 100f
-vclk16 clk16_ramp 0 pwl(0 0 {tc16-rc_delay} 0 {tc16-rc_delay+ramp} {vdd})
-rclk16 clk16_ramp clk16 260
-cclk16 clk16 vss 100f
-vclk17 clk17_ramp 0 pwl(0 0 {tc17-rc_delay} 0 {tc17-rc_delay+ramp} {vdd})
-rclk17 clk17_ramp clk17 260
-cclk17 clk17 vss 100f
-vclk18 clk18_ramp 0 pwl(0 0 {tc18-rc_delay} 0 {tc18-rc_delay+ramp} {vdd})
-rclk18 clk18_ramp clk18 260
-cclk18 clk18 vss 100f
-vclk19 clk19_ramp 0 pwl(0 0 {tc19-rc_delay} 0 {tc19-rc_delay+ramp} {vdd})
-rclk19 clk19_ramp clk19 260
-cclk19 clk19 vss 100f
-vclk20 clk20_ramp 0 pwl(0 0 {tc20-rc_delay} 0 {tc20-rc_delay+ramp} {vdd})
-rclk20 clk20_ramp clk20 260
-cclk20 clk20 vss 100f
-vclk21 clk21_ramp 0 pwl(0 0 {tc21-rc_delay} 0 {tc21-rc_delay+ramp} {vdd})
-rclk21 clk21_ramp clk21 260
-cclk21 clk21 vss 100f
-vclk22 clk22_ramp 0 pwl(0 0 {tc22-rc_delay} 0 {tc22-rc_delay+ramp} {vdd})
-rclk22 clk22_ramp clk22 260
-cclk22 clk22 vss 100f
-vclk23 clk23_ramp 0 pwl(0 0 {tc23-rc_delay} 0 {tc23-rc_delay+ramp} {vdd})
-rclk23 clk23_ramp clk23 260
-cclk23 clk23 vss 100f
-vclk24 clk24_ramp 0 pwl(0 0 {tc24-rc_delay} 0 {tc24-rc_delay+ramp} {vdd})
-rclk24 clk24_ramp clk24 260
-cclk24 clk24 vss 100f
-vclk25 clk25_ramp 0 pwl(0 0 {tc25-rc_delay} 0 {tc25-rc_delay+ramp} {vdd})
-rclk25 clk25_ramp clk25 260
-cclk25 clk25 vss 100f
-vclk26 clk26_ramp 0 pwl(0 0 {tc26-rc_delay} 0 {tc26-rc_delay+ramp} {vdd})
-rclk26 clk26_ramp clk26 260
-cclk26 clk26 vss 100f
-vclk27 clk27_ramp 0 pwl(0 0 {tc27-rc_delay} 0 {tc27-rc_delay+ramp} {vdd})
-rclk27 clk27_ramp clk27 260
-cclk27 clk27 vss 100f
-vclk28 clk28_ramp 0 pwl(0 0 {tc28-rc_delay} 0 {tc28-rc_delay+ramp} {vdd})
-rclk28 clk28_ramp clk28 260
-cclk28 clk28 vss 100f
-vclk29 clk29_ramp 0 pwl(0 0 {tc29-rc_delay} 0 {tc29-rc_delay+ramp} {vdd})
-rclk29 clk29_ramp clk29 260
-cclk29 clk29 vss 100f
-vclk30 clk30_ramp 0 pwl(0 0 {tc30-rc_delay} 0 {tc30-rc_delay+ramp} {vdd})
-rclk30 clk30_ramp clk30 260
-cclk30 clk30 vss 100f
-vclk31 clk31_ramp 0 pwl(0 0 {tc31-rc_delay} 0 {tc31-rc_delay+ramp} {vdd})
-rclk31 clk31_ramp clk31 260
-cclk31 clk31 vss 100f
-vclk32 clk32_ramp 0 pwl(0 0 {tc32-rc_delay} 0 {tc32-rc_delay+ramp} {vdd})
-rclk32 clk32_ramp clk32 260
-cclk32 clk32 vss 100f
+vclk1 clk1_in 0 pwl(0 {vdd} {tc1-ramp/2} {vdd} {tc1+ramp/2} 0)
+xclock1 clk1_in clk1 vdd vss sampler_clock length=25.9
+vclk2 clk2_in 0 pwl(0 {vdd} {tc2-ramp/2} {vdd} {tc2+ramp/2} 0)
+xclock2 clk2_in clk2 vdd vss sampler_clock length=51.0
+vclk3 clk3_in 0 pwl(0 {vdd} {tc3-ramp/2} {vdd} {tc3+ramp/2} 0)
+xclock3 clk3_in clk3 vdd vss sampler_clock length=75.2
+vclk4 clk4_in 0 pwl(0 {vdd} {tc4-ramp/2} {vdd} {tc4+ramp/2} 0)
+xclock4 clk4_in clk4 vdd vss sampler_clock length=98.7
+vclk5 clk5_in 0 pwl(0 {vdd} {tc5-ramp/2} {vdd} {tc5+ramp/2} 0)
+xclock5 clk5_in clk5 vdd vss sampler_clock length=121.3
+vclk6 clk6_in 0 pwl(0 {vdd} {tc6-ramp/2} {vdd} {tc6+ramp/2} 0)
+xclock6 clk6_in clk6 vdd vss sampler_clock length=143.2
+vclk7 clk7_in 0 pwl(0 {vdd} {tc7-ramp/2} {vdd} {tc7+ramp/2} 0)
+xclock7 clk7_in clk7 vdd vss sampler_clock length=164.2
+vclk8 clk8_in 0 pwl(0 {vdd} {tc8-ramp/2} {vdd} {tc8+ramp/2} 0)
+xclock8 clk8_in clk8 vdd vss sampler_clock length=184.4
+vclk9 clk9_in 0 pwl(0 {vdd} {tc9-ramp/2} {vdd} {tc9+ramp/2} 0)
+xclock9 clk9_in clk9 vdd vss sampler_clock length=203.8
+vclk10 clk10_in 0 pwl(0 {vdd} {tc10-ramp/2} {vdd} {tc10+ramp/2} 0)
+xclock10 clk10_in clk10 vdd vss sampler_clock length=222.4
+vclk11 clk11_in 0 pwl(0 {vdd} {tc11-ramp/2} {vdd} {tc11+ramp/2} 0)
+xclock11 clk11_in clk11 vdd vss sampler_clock length=240.2
+vclk12 clk12_in 0 pwl(0 {vdd} {tc12-ramp/2} {vdd} {tc12+ramp/2} 0)
+xclock12 clk12_in clk12 vdd vss sampler_clock length=257.2
+vclk13 clk13_in 0 pwl(0 {vdd} {tc13-ramp/2} {vdd} {tc13+ramp/2} 0)
+xclock13 clk13_in clk13 vdd vss sampler_clock length=273.4
+vclk14 clk14_in 0 pwl(0 {vdd} {tc14-ramp/2} {vdd} {tc14+ramp/2} 0)
+xclock14 clk14_in clk14 vdd vss sampler_clock length=288.8
+vclk15 clk15_in 0 pwl(0 {vdd} {tc15-ramp/2} {vdd} {tc15+ramp/2} 0)
+xclock15 clk15_in clk15 vdd vss sampler_clock length=303.3
+vclk16 clk16_in 0 pwl(0 {vdd} {tc16-ramp/2} {vdd} {tc16+ramp/2} 0)
+xclock16 clk16_in clk16 vdd vss sampler_clock length=317.1
+vclk17 clk17_in 0 pwl(0 {vdd} {tc17-ramp/2} {vdd} {tc17+ramp/2} 0)
+xclock17 clk17_in clk17 vdd vss sampler_clock length=330.0
+vclk18 clk18_in 0 pwl(0 {vdd} {tc18-ramp/2} {vdd} {tc18+ramp/2} 0)
+xclock18 clk18_in clk18 vdd vss sampler_clock length=342.1
+vclk19 clk19_in 0 pwl(0 {vdd} {tc19-ramp/2} {vdd} {tc19+ramp/2} 0)
+xclock19 clk19_in clk19 vdd vss sampler_clock length=353.5
+vclk20 clk20_in 0 pwl(0 {vdd} {tc20-ramp/2} {vdd} {tc20+ramp/2} 0)
+xclock20 clk20_in clk20 vdd vss sampler_clock length=364.0
+vclk21 clk21_in 0 pwl(0 {vdd} {tc21-ramp/2} {vdd} {tc21+ramp/2} 0)
+xclock21 clk21_in clk21 vdd vss sampler_clock length=373.7
+vclk22 clk22_in 0 pwl(0 {vdd} {tc22-ramp/2} {vdd} {tc22+ramp/2} 0)
+xclock22 clk22_in clk22 vdd vss sampler_clock length=382.6
+vclk23 clk23_in 0 pwl(0 {vdd} {tc23-ramp/2} {vdd} {tc23+ramp/2} 0)
+xclock23 clk23_in clk23 vdd vss sampler_clock length=390.7
+vclk24 clk24_in 0 pwl(0 {vdd} {tc24-ramp/2} {vdd} {tc24+ramp/2} 0)
+xclock24 clk24_in clk24 vdd vss sampler_clock length=398.0
+vclk25 clk25_in 0 pwl(0 {vdd} {tc25-ramp/2} {vdd} {tc25+ramp/2} 0)
+xclock25 clk25_in clk25 vdd vss sampler_clock length=404.4
+vclk26 clk26_in 0 pwl(0 {vdd} {tc26-ramp/2} {vdd} {tc26+ramp/2} 0)
+xclock26 clk26_in clk26 vdd vss sampler_clock length=410.1
+vclk27 clk27_in 0 pwl(0 {vdd} {tc27-ramp/2} {vdd} {tc27+ramp/2} 0)
+xclock27 clk27_in clk27 vdd vss sampler_clock length=414.9
+vclk28 clk28_in 0 pwl(0 {vdd} {tc28-ramp/2} {vdd} {tc28+ramp/2} 0)
+xclock28 clk28_in clk28 vdd vss sampler_clock length=419.0
+vclk29 clk29_in 0 pwl(0 {vdd} {tc29-ramp/2} {vdd} {tc29+ramp/2} 0)
+xclock29 clk29_in clk29 vdd vss sampler_clock length=422.2
+vclk30 clk30_in 0 pwl(0 {vdd} {tc30-ramp/2} {vdd} {tc30+ramp/2} 0)
+xclock30 clk30_in clk30 vdd vss sampler_clock length=424.7
+vclk31 clk31_in 0 pwl(0 {vdd} {tc31-ramp/2} {vdd} {tc31+ramp/2} 0)
+xclock31 clk31_in clk31 vdd vss sampler_clock length=426.3
+vclk32 clk32_in 0 pwl(0 {vdd} {tc32-ramp/2} {vdd} {tc32+ramp/2} 0)
+xclock32 clk32_in clk32 vdd vss sampler_clock length=427.1
 
 * SAMPLERS
 * Even taps fall as the edge passes, so their samplers take vref on the positive input.
@@ -266,7 +236,7 @@ cw_q32 q32 vss 2f
 * moves. Against a 5 ps limit the offsets agree within 0.9 ps and the DNL within 0.01 LSB.
 .option trtol=1
 
-.save v(start) v(clk1) v(xline.d0) v(d1) v(q1) v(d2) v(q2) v(d3) v(q3) v(d4) v(q4) v(d5) v(q5) v(d6) v(q6) v(d7) v(q7) v(d8) v(q8) v(d9) v(q9) v(d10) v(q10) v(d11) v(q11) v(d12) v(q12) v(d13) v(q13) v(d14) v(q14) v(d15) v(q15) v(d16) v(q16) v(d17) v(q17) v(d18) v(q18) v(d19) v(q19) v(d20) v(q20) v(d21) v(q21) v(d22) v(q22) v(d23) v(q23) v(d24) v(q24) v(d25) v(q25) v(d26) v(q26) v(d27) v(q27) v(d28) v(q28) v(d29) v(q29) v(d30) v(q30) v(d31) v(q31) v(d32) v(q32)
+.save v(start) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk7) v(clk8) v(clk9) v(clk10) v(clk11) v(clk12) v(clk13) v(clk14) v(clk15) v(clk16) v(clk17) v(clk18) v(clk19) v(clk20) v(clk21) v(clk22) v(clk23) v(clk24) v(clk25) v(clk26) v(clk27) v(clk28) v(clk29) v(clk30) v(clk31) v(clk32) v(xline.d0) v(d1) v(q1) v(d2) v(q2) v(d3) v(q3) v(d4) v(q4) v(d5) v(q5) v(d6) v(q6) v(d7) v(q7) v(d8) v(q8) v(d9) v(q9) v(d10) v(q10) v(d11) v(q11) v(d12) v(q12) v(d13) v(q13) v(d14) v(q14) v(d15) v(q15) v(d16) v(q16) v(d17) v(q17) v(d18) v(q18) v(d19) v(q19) v(d20) v(q20) v(d21) v(q21) v(d22) v(q22) v(d23) v(q23) v(d24) v(q24) v(d25) v(q25) v(d26) v(q26) v(d27) v(q27) v(d28) v(q28) v(d29) v(q29) v(d30) v(q30) v(d31) v(q31) v(d32) v(q32)
 
 .control
 set num_threads=1
@@ -280,14 +250,24 @@ let idle_previous = vector(32)
 let low = vector(32)
 let high = vector(32)
 let middle = vector(32)
+let delay = vector(32)
+let mean_delay = 0
 let start_time = 0
 let stop_time = 0
 let step = 0
 let k = 0
 
 * IDLE WALK
-* The clocks stay low.
-let stop_time = t_start + 2.4e-9
+* Every clock fires together once the edge has left the line, which times each copy from its
+* input to its sampler's clock.
+let fire_time = t_start + 2.6e-9
+let k = 1
+while k le 32
+  alterparam tc$&k = $&fire_time
+  let k = k + 1
+end
+reset
+let stop_time = fire_time + 0.4e-9
 tran 10p $&stop_time 0 100p
 meas tran t_start_edge when v(start)=$&half rise=1
 let start_time = t_start_edge
@@ -305,15 +285,33 @@ while k le 32
   if k lt 32
     let idle_previous[k] = crossing - start_time
   end
+  unlet clock
+  meas tran clock when v(clk$&k)=$&half rise=1
+  let delay[k - 1] = clock - fire_time
   let k = k + 1
 end
+let mean_delay = mean(delay)
+
+* CLOCK EDGES
+* At the first sampler and at the farthest one along the spine
+let level = half * 0.2
+meas tran first10 when v(clk1)=$&level rise=1
+meas tran last10 when v(clk32)=$&level rise=1
+let level = half * 1.8
+meas tran first90 when v(clk1)=$&level rise=1
+meas tran last90 when v(clk32)=$&level rise=1
+let clock_edge_ps = (first90 - first10) * 1e12
+let clock_edge_last_ps = (last90 - last10) * 1e12
+let clock_delay_ps = mean_delay * 1e12
+print clock_edge_ps clock_edge_last_ps clock_delay_ps
 
 * THRESHOLD SEARCH
 * Bisection of each clock's 50% crossing in a bracket around its tap's idle crossing, from
-* bracket_before ahead of it to bracket_after behind it, set by the deck. A threshold in the
-* last step at either end fails in the post script.
-let low = taps + start_time - bracket_before
-let high = taps + start_time + bracket_after
+* bracket_before ahead of it to bracket_after behind it, set by the deck. The search moves each
+* copy's input, which leads its clock by that copy's own delay. A threshold in the last step at
+* either end fails in the post script.
+let low = taps + start_time - bracket_before - delay
+let high = taps + start_time + bracket_after - delay
 let step = 1
 while step le search_steps
   let middle = (low + high)/2
@@ -323,7 +321,7 @@ while step le search_steps
     alterparam tc$&k = $&value
     let k = k + 1
   end
-  let stop_time = vecmax(middle) + 0.6e-9
+  let stop_time = vecmax(middle) + 0.8e-9
   reset
   tran 10p $&stop_time 0 100p
   let k = 1
@@ -364,27 +362,22 @@ while k le 32
   let k = k + 1
 end
 
-* CLOCK EDGE
-let level = half * 0.2
-meas tran clock10 when v(clk1)=$&level rise=1
-let level = half * 1.8
-meas tran clock90 when v(clk1)=$&level rise=1
-let clock_edge_ps = (clock90 - clock10) * 1e12
-print clock_edge_ps
-
 * RESULTS
 * Times from the start edge: idle crossing, predecessor's idle and live crossings, threshold,
-* bracket ends and the last search step.
-let thresholds = (low + high)/2 - start_time
-let bracket_low = taps - bracket_before
-let bracket_high = taps + bracket_after
+* bracket ends, the last search step, and each copy's delay less their mean. Thresholds and
+* brackets are the copies' input times plus the mean delay, one shift for all 32, so each
+* threshold keeps its sampler's place along the spine.
+let thresholds = (low + high)/2 - start_time + mean_delay
+let bracket_low = taps - bracket_before - delay + mean_delay
+let bracket_high = taps + bracket_after - delay + mean_delay
+let skew = delay - mean_delay
 let resolution = bracket_before + bracket_after
 let step = 1
 while step le search_steps
   let resolution = resolution/2
   let step = step + 1
 end
-echo "tap previous live threshold low high step" > dnl.txt
+echo "tap previous live threshold low high step clock" > dnl.txt
 let k = 0
 while k lt 32
   let first = taps[k]
@@ -393,7 +386,8 @@ while k lt 32
   let fourth = thresholds[k]
   let fifth = bracket_low[k]
   let sixth = bracket_high[k]
-  echo "$&first $&second $&third $&fourth $&fifth $&sixth $&resolution" >> dnl.txt
+  let seventh = skew[k]
+  echo "$&first $&second $&third $&fourth $&fifth $&sixth $&resolution $&seventh" >> dnl.txt
   let k = k + 1
 end
 .endc

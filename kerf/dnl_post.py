@@ -8,7 +8,7 @@ import numpy as np
 from .encoder import TAPS
 from .linearity import dnl_from_thresholds, max_abs
 
-COLUMNS = ["tap", "previous", "live", "threshold", "low", "high", "step"]
+COLUMNS = ["tap", "previous", "live", "threshold", "low", "high", "step", "clock"]
 
 
 def read_table(path):
@@ -48,6 +48,12 @@ def time_offsets(table):
     return table["threshold"] - table["live"] - (table["tap"] - table["previous"])
 
 
+def clock_skew(table):
+    """Last sampler's clock less the first's, and the spread of all 32, from the spine copies."""
+    clock = table["clock"]
+    return float(clock[-1] - clock[0]), float(np.max(clock) - np.min(clock))
+
+
 def within_sigma(offsets):
     """Spread of the offsets about the mean of their own polarity (odd or even taps)."""
     odd, even = offsets[0::2], offsets[1::2]
@@ -64,6 +70,7 @@ def main():
         thresholds = table["tap"] + offsets
         dnl = dnl_from_thresholds(thresholds)
         walk_dnl = dnl_from_thresholds(table["tap"])
+        skew, spread = clock_skew(table)
     except (OSError, ValueError) as failure:
         print(f"dnl: {failure}", file=sys.stderr)
         return 1
@@ -78,6 +85,8 @@ def main():
     print(f"offset_even_ps = {np.mean(offsets[1::2]) * 1e12:.3f}")
     print(f"offset_sigma_ps = {within_sigma(offsets) * 1e12:.3f}")
     print(f"offset_spread_ps = {np.std(offsets) * 1e12:.3f}")
+    print(f"clock_skew_ps = {skew * 1e12:.3f}")
+    print(f"clock_spread_ps = {spread * 1e12:.3f}")
     print(f"dnl_max_lsb = {max_abs(dnl):.4f}")
     return 0
 

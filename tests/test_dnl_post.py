@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from kerf import dnl_post
-from kerf.dnl_post import check_brackets, read_table, time_offsets, within_sigma
+from kerf.dnl_post import check_brackets, clock_skew, read_table, time_offsets, within_sigma
 from kerf.linearity import dnl_from_thresholds, max_abs
 
 CASES = Path(__file__).parent / "cases"
@@ -28,6 +28,7 @@ def table(offsets=None, drift=None):
         "low": taps - 100e-12,
         "high": taps + 12e-12,
         "step": np.full(32, STEP),
+        "clock": np.zeros(32),
     }
 
 
@@ -78,6 +79,16 @@ def test_within_sigma_of_a_known_spread():
     offsets[1::2] += np.tile([3e-12, -3e-12], 8) + 4e-12
     sigma = within_sigma(offsets)
     assert sigma == pytest.approx(np.sqrt((16 * 4 + 16 * 9) / 30) * 1e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_clock_skew_and_spread(order):
+    columns = table()
+    columns["clock"] = order * (np.arange(32) * 0.03e-12 - 0.4e-12)
+    columns["clock"][12] = 0.9e-12
+    skew, spread = clock_skew(columns)
+    assert skew == pytest.approx(order * 0.93e-12, abs=1e-18)
+    assert spread == pytest.approx(0.9e-12 + 0.4e-12 if order == 1 else 0.9e-12 + 0.53e-12, abs=1e-18)
 
 
 def test_inside_the_bracket_passes():
