@@ -1,6 +1,8 @@
 SIGNOFF_CONFIG := signoff/kerf_tdc.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low sf fs tt_rc_high tt_rc_low
+WIRE_SCALES := 0.90 1.00 1.10
+CROSSING_JOBS ?= 4
 BASE_PYTHON ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -53,11 +55,18 @@ convert: setup netlist extract
 signoff: setup netlist extract
 	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# The blocks' shortest benches at the crossing corners, outside CI (doc/crossings.rst)
+# The blocks' shortest benches at the crossing corners, and line and walk with every wire
+# capacitance scaled, outside CI (doc/crossings.rst)
 crossings: setup netlist extract
+	@mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
-	  signoff sim crossings/kerf_tdc.toml walk sampler decisions conditioner --corner $$corner --samples 0 -j 4 \
+	  signoff sim crossings/kerf_tdc.toml walk sampler decisions conditioner --corner $$corner --samples 0 -j $(CROSSING_JOBS) \
 	    --out build/crossings/$$corner > build/crossings.$$corner.log 2>&1 || true; \
+	done
+	@for scale in $(WIRE_SCALES); do \
+	  $(PYTHON) scripts/crossings.py wires $$scale && \
+	  signoff sim crossings/wires.toml line walk --corner tt --samples 0 -j $(CROSSING_JOBS) -D wires=build/wires/$$scale \
+	    --out build/crossings/wires_$$scale > build/crossings.wires_$$scale.log 2>&1 || true; \
 	done
 	$(PYTHON) scripts/crossings.py
 

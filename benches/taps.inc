@@ -291,19 +291,8 @@ while k le 32
   let k = k + 1
 end
 let mean_delay = mean(delay)
-
-* CLOCK EDGES
-* At the first sampler and at the farthest one along the spine
-let level = half * 0.2
-meas tran first10 when v(clk1)=$&level rise=1
-meas tran last10 when v(clk32)=$&level rise=1
-let level = half * 1.8
-meas tran first90 when v(clk1)=$&level rise=1
-meas tran last90 when v(clk32)=$&level rise=1
-let clock_edge_ps = (first90 - first10) * 1e12
-let clock_edge_last_ps = (last90 - last10) * 1e12
 let clock_delay_ps = mean_delay * 1e12
-print clock_edge_ps clock_edge_last_ps clock_delay_ps
+print clock_delay_ps
 
 * THRESHOLD SEARCH
 * Bisection of each clock's 50% crossing in a bracket around its tap's idle crossing, from

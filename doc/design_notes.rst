@@ -198,6 +198,56 @@ Sampler, reference and clock driver
   once its reset load is brought to about 1.5 fF.
 
 
+Clock driver and spine
+----------------------
+
+The spine is modelled as an RC ladder, one node a sampler (``cells/clock_spine.spice``). It runs
+on metal4, 2 um wide and 326 um long, fed at the end beside sampler 1. Its segments use the
+kit's metal4 resistor model, so R follows the corner and temperature, and its capacitance
+(1.43 fF a slice over metal1) comes from the area and fringe figures of the Magic tech file.
+The driver is sized for 6.5 fF of clock gate per sampler.
+
+- With the driver of the lumped 32 fF spine, the ladder and its 32 samplers gave a 10-90% edge
+  of 68.6, 80.9 and 64.2 ps at the farthest sampler at tt, ss_cold and ff_hot, against 60 ps.
+  Stages 3 and 4 are now 19.2/38.4 and 64/128 um in 32 fingers, and stage 2 4/8 um; stage 1
+  keeps its 3 fF on the conditioner's stop node. ``line`` gives edges of 45.1, 49.3 and
+  42.2 ps and a first-to-last skew of 0.7, 0.6 and 0.8 ps (extracted line, nominal). The delay
+  from the driver's input to sampler 1 grew from 196, 241 and 168 ps to 242, 296 and 205 ps.
+- A metal2 or metal1 spine of 1 um would give about 5 ps of skew end to end, and a centre feed
+  would cut the metal4 spine's skew to about 0.2 ps at the cost of a 165 um feed. The end feed
+  on metal4 keeps the skew under a quarter of the 4 ps budget at the three corners.
+- With the faster edge and all 32 samplers on the spine, ``decisions`` reads no error at tt,
+  ss_cold, ff_hot and at ff, 1.89 V, -40 C. The old deck, with 8 samplers on the driver and a
+  lumped 32 fF, still gives four 10 mV decisions at mid-rail at ff, 1.89 V, -40 C with the new
+  driver, while the new deck with pairs of samplers on one 1 kOhm tap gives none. The mid-rail
+  decisions came from the edge of a driver built for 32 samplers and loaded by 8.
+- The kit's metal4 resistor model sets ``tref = 30``, which ngspice ignores with a warning, so
+  its temperature coefficient is taken from 27 C. That puts R about 1% high, which is left in.
+
+Sampler clocks of the dnl and model benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each sampler's threshold is searched with a clock of its own (``benches/sampler_clock.inc``): a
+minimum inverter for stage 2, one finger of each of stages 3 and 4, and one sampler on the
+output. A delay equal to the spine's Elmore delay to that sampler comes ahead of the copy, from
+the kit's metal4 resistor into 100 fF. ``sampler_clocks`` compares the 32 copies with the driver,
+spine and 32 samplers, and after one common shift the largest 10, 50 or 90% error is 0.61,
+0.54 and 0.76 ps at tt, ss_cold and ff_hot.
+
+- A resistor between the copy and its sampler, with the spine's Elmore delay, gave 0.41 ps
+  from the first to the last sampler against 0.94 ps on the ladder (linear 6.5 fF loads, tt),
+  because the resistor shields the copy's load and speeds up its output. The delay now sits
+  ahead of the copy, where an ideal source drives it.
+- One ramp in place of stage 2's output gave copy errors of 1.2 to 1.9 ps and edges 1 to 3 ps
+  fast, because an inverter's edge is not a ramp and stage 2's edge moves with the corner
+  (127, 150 and 118 ps at tt, ss_cold and ff_hot). Stage 2 of the copy is a minimum inverter
+  with 6 fF standing for the rest of its fanout; a gate load there gave 0.94 to 1.04 ps, and
+  the plain capacitor 0.54 to 0.76 ps.
+- With these clocks the ``model`` bench at ss_cold still reads ``model.dnl_max_lsb`` 0.858
+  (0.862 with the clock fitted at tt), with the odd thresholds 99.8 ps and the even ones
+  46.7 ps ahead of their taps. The clock was not the cause of that miss.
+
+
 Edge conditioner
 ----------------
 
@@ -207,6 +257,14 @@ Edge conditioner
   7 fF, which leaves 0.5 ps.
 - With a p/n ratio of 2 in the last stage, the output rise was 64 to 68 ps at
   ss_cold. A ratio of 2.5 brings it to 53 to 57 ps.
+- With the drawn line on ``start`` (its front dummy is a 6/2.4 um inverter with its wiring)
+  and the clock driver, spine and 32 samplers on ``stop``, the start chain was 7.7, 9.8 and
+  7.4 ps behind the stop chain at tt, ss_cold and ff_hot, because the bench had stood in for the
+  front dummy with 4/1.6 um inverters. The dummy on ``start`` is gone and a 0.6/1.2 um dummy on
+  ``stop`` takes its place, which leaves -0.4 to 0.4 ps over the three corners and 0.25 ps at
+  ff, 1.89 V, -40 C (``conditioner``, extracted line, nominal).
+- A 20 ps step limit in ``conditioner`` put the two pin capacitances 10% apart (1.51 and
+  1.36 fF at tt), because the probe current was sampled too coarsely; the limit stays at 5 ps.
 
 Encoder
 -------

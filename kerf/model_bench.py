@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model
-from .dnl_post import check_brackets, read_table, time_offsets
+from .dnl_post import check_brackets, clock_skew, read_table, time_offsets
 from .encoder import TAPS
 from .jitter_post import line_jitter
 from .linearity import max_abs, mean_spacing
@@ -130,7 +130,9 @@ def main():
             simulate(folder, write_deck(folder, name, header, netlist, kit))
 
         # tap delays and offsets
-        delays, offsets = line_parameters(read_table(folder / "dnl.txt"))
+        table = read_table(folder / "dnl.txt")
+        delays, offsets = line_parameters(table)
+        skew, _ = clock_skew(table)
         spacing = (np.sum(delays) - delays[0]) / (TAPS - 1)
 
         # stage jitter, odd taps rising
@@ -157,6 +159,7 @@ def main():
     print("offsets_ps", " ".join(f"{x * 1e12:.2f}" for x in offsets))
     print(f"offset_odd_ps = {np.mean(offsets[0::2]) * 1e12:.3f}")
     print(f"offset_even_ps = {np.mean(offsets[1::2]) * 1e12:.3f}")
+    print(f"clock_skew_ps = {skew * 1e12:.3f}")
     print(f"delay_odd_ps = {np.mean(delays[2::2]) * 1e12:.3f}")
     print(f"delay_even_ps = {np.mean(delays[1::2]) * 1e12:.3f}")
     print(f"lsb_model_ps = {density.lsb * 1e12:.3f}")
