@@ -243,6 +243,11 @@ spine and 32 samplers, and after one common shift the largest 10, 50 or 90% erro
   (127, 150 and 118 ps at tt, ss_cold and ff_hot). Stage 2 of the copy is a minimum inverter
   with 6 fF standing for the rest of its fanout; a gate load there gave 0.94 to 1.04 ps, and
   the plain capacitor 0.54 to 0.76 ps.
+- Under mismatch the copies' own small devices spread the 32 clocks over 14 to 21 ps and
+  put ``dnl.dnl_max_lsb`` at 0.29 to 0.58 over 3 samples at tt. The converter has one driver,
+  whose mismatch is common to every sampler, so the copies' devices carry ``mult=1e6``, which
+  in the kit's models divides only the mismatch term. The clocks then spread over 0.9 to
+  1.05 ps and the DNL reads 0.26 to 0.28 over the same 3 samples.
 - With these clocks the ``model`` bench at ss_cold still reads ``model.dnl_max_lsb`` 0.858
   (0.862 with the clock fitted at tt), with the odd thresholds 99.8 ps and the even ones
   46.7 ps ahead of their taps. The clock was not the cause of that miss.

@@ -110,3 +110,9 @@ def test_each_sampler_on_its_own_spine_node(deck):
     assert sorted(int(k) for k, _ in clocks) == list(range(1, SAMPLERS + 1))
     assert all(clock == f"sclk{k}" for k, clock in clocks)
     assert "cw_sclk" not in text
+
+
+def test_clock_copies_draw_no_mismatch_of_their_own():
+    copy = devices(subckt(ROOT / "benches/sampler_clock.inc", "sampler_clock"))
+    assert len(copy) == 6
+    assert all(sizes.get("mult", 1) >= 1e6 for _, _, sizes in copy.values())
