@@ -14,41 +14,41 @@ vground vss 0 0
 vclock_src clock_src 0 pwl(0 0 2n 0 2.05n {vdd})
 xbuf_clock clock_src vss vss vdd_bench vdd_bench clock_in sky130_fd_sc_hd__buf_4
 xclock clock_in sclk vdd vss clock_driver
-xspine sclk c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29 c30 c31 c32 vss clock_spine
+xspine sclk sclk1 sclk2 sclk3 sclk4 sclk5 sclk6 sclk7 sclk8 sclk9 sclk10 sclk11 sclk12 sclk13 sclk14 sclk15 sclk16 sclk17 sclk18 sclk19 sclk20 sclk21 sclk22 sclk23 sclk24 sclk25 sclk26 sclk27 sclk28 sclk29 sclk30 sclk31 sclk32 vss clock_spine
 xreference vref vdd vss vref
 cw_vref vref vss 20f
-xs1 c1 vdd vref q1 qb1 vdd vss strongarm_ff
-xs2 c2 vref vdd q2 qb2 vdd vss strongarm_ff
-xs3 c3 vss vref q3 qb3 vdd vss strongarm_ff
-xs4 c4 vref vss q4 qb4 vdd vss strongarm_ff
-xs5 c5 vdd vref q5 qb5 vdd vss strongarm_ff
-xs6 c6 vref vdd q6 qb6 vdd vss strongarm_ff
-xs7 c7 vss vref q7 qb7 vdd vss strongarm_ff
-xs8 c8 vref vss q8 qb8 vdd vss strongarm_ff
-xs9 c9 vdd vref q9 qb9 vdd vss strongarm_ff
-xs10 c10 vref vdd q10 qb10 vdd vss strongarm_ff
-xs11 c11 vss vref q11 qb11 vdd vss strongarm_ff
-xs12 c12 vref vss q12 qb12 vdd vss strongarm_ff
-xs13 c13 vdd vref q13 qb13 vdd vss strongarm_ff
-xs14 c14 vref vdd q14 qb14 vdd vss strongarm_ff
-xs15 c15 vss vref q15 qb15 vdd vss strongarm_ff
-xs16 c16 vref vss q16 qb16 vdd vss strongarm_ff
-xs17 c17 vdd vref q17 qb17 vdd vss strongarm_ff
-xs18 c18 vref vdd q18 qb18 vdd vss strongarm_ff
-xs19 c19 vss vref q19 qb19 vdd vss strongarm_ff
-xs20 c20 vref vss q20 qb20 vdd vss strongarm_ff
-xs21 c21 vdd vref q21 qb21 vdd vss strongarm_ff
-xs22 c22 vref vdd q22 qb22 vdd vss strongarm_ff
-xs23 c23 vss vref q23 qb23 vdd vss strongarm_ff
-xs24 c24 vref vss q24 qb24 vdd vss strongarm_ff
-xs25 c25 vdd vref q25 qb25 vdd vss strongarm_ff
-xs26 c26 vref vdd q26 qb26 vdd vss strongarm_ff
-xs27 c27 vss vref q27 qb27 vdd vss strongarm_ff
-xs28 c28 vref vss q28 qb28 vdd vss strongarm_ff
-xs29 c29 vdd vref q29 qb29 vdd vss strongarm_ff
-xs30 c30 vref vdd q30 qb30 vdd vss strongarm_ff
-xs31 c31 vss vref q31 qb31 vdd vss strongarm_ff
-xs32 c32 vref vss q32 qb32 vdd vss strongarm_ff
+xs1 sclk1 vdd vref q1 qb1 vdd vss strongarm_ff
+xs2 sclk2 vref vdd q2 qb2 vdd vss strongarm_ff
+xs3 sclk3 vss vref q3 qb3 vdd vss strongarm_ff
+xs4 sclk4 vref vss q4 qb4 vdd vss strongarm_ff
+xs5 sclk5 vdd vref q5 qb5 vdd vss strongarm_ff
+xs6 sclk6 vref vdd q6 qb6 vdd vss strongarm_ff
+xs7 sclk7 vss vref q7 qb7 vdd vss strongarm_ff
+xs8 sclk8 vref vss q8 qb8 vdd vss strongarm_ff
+xs9 sclk9 vdd vref q9 qb9 vdd vss strongarm_ff
+xs10 sclk10 vref vdd q10 qb10 vdd vss strongarm_ff
+xs11 sclk11 vss vref q11 qb11 vdd vss strongarm_ff
+xs12 sclk12 vref vss q12 qb12 vdd vss strongarm_ff
+xs13 sclk13 vdd vref q13 qb13 vdd vss strongarm_ff
+xs14 sclk14 vref vdd q14 qb14 vdd vss strongarm_ff
+xs15 sclk15 vss vref q15 qb15 vdd vss strongarm_ff
+xs16 sclk16 vref vss q16 qb16 vdd vss strongarm_ff
+xs17 sclk17 vdd vref q17 qb17 vdd vss strongarm_ff
+xs18 sclk18 vref vdd q18 qb18 vdd vss strongarm_ff
+xs19 sclk19 vss vref q19 qb19 vdd vss strongarm_ff
+xs20 sclk20 vref vss q20 qb20 vdd vss strongarm_ff
+xs21 sclk21 vdd vref q21 qb21 vdd vss strongarm_ff
+xs22 sclk22 vref vdd q22 qb22 vdd vss strongarm_ff
+xs23 sclk23 vss vref q23 qb23 vdd vss strongarm_ff
+xs24 sclk24 vref vss q24 qb24 vdd vss strongarm_ff
+xs25 sclk25 vdd vref q25 qb25 vdd vss strongarm_ff
+xs26 sclk26 vref vdd q26 qb26 vdd vss strongarm_ff
+xs27 sclk27 vss vref q27 qb27 vdd vss strongarm_ff
+xs28 sclk28 vref vss q28 qb28 vdd vss strongarm_ff
+xs29 sclk29 vdd vref q29 qb29 vdd vss strongarm_ff
+xs30 sclk30 vref vdd q30 qb30 vdd vss strongarm_ff
+xs31 sclk31 vss vref q31 qb31 vdd vss strongarm_ff
+xs32 sclk32 vref vss q32 qb32 vdd vss strongarm_ff
 
 * COPIES
 * One common ramp stands for the driver's stage 1 output, as in benches/taps.inc.
@@ -121,7 +121,7 @@ xcopy31 clk31 vss vref_copy p31 pb31 vdd vss strongarm_ff
 xclock32 copy_in clk32 vdd vss sampler_clock length=427.1
 xcopy32 clk32 vref_copy vss p32 pb32 vdd vss strongarm_ff
 
-.save v(clock_in) v(copy_in) v(c1) v(clk1) v(c2) v(clk2) v(c3) v(clk3) v(c4) v(clk4) v(c5) v(clk5) v(c6) v(clk6) v(c7) v(clk7) v(c8) v(clk8) v(c9) v(clk9) v(c10) v(clk10) v(c11) v(clk11) v(c12) v(clk12) v(c13) v(clk13) v(c14) v(clk14) v(c15) v(clk15) v(c16) v(clk16) v(c17) v(clk17) v(c18) v(clk18) v(c19) v(clk19) v(c20) v(clk20) v(c21) v(clk21) v(c22) v(clk22) v(c23) v(clk23) v(c24) v(clk24) v(c25) v(clk25) v(c26) v(clk26) v(c27) v(clk27) v(c28) v(clk28) v(c29) v(clk29) v(c30) v(clk30) v(c31) v(clk31) v(c32) v(clk32)
+.save v(clock_in) v(copy_in) v(sclk1) v(clk1) v(sclk2) v(clk2) v(sclk3) v(clk3) v(sclk4) v(clk4) v(sclk5) v(clk5) v(sclk6) v(clk6) v(sclk7) v(clk7) v(sclk8) v(clk8) v(sclk9) v(clk9) v(sclk10) v(clk10) v(sclk11) v(clk11) v(sclk12) v(clk12) v(sclk13) v(clk13) v(sclk14) v(clk14) v(sclk15) v(clk15) v(sclk16) v(clk16) v(sclk17) v(clk17) v(sclk18) v(clk18) v(sclk19) v(clk19) v(sclk20) v(clk20) v(sclk21) v(clk21) v(sclk22) v(clk22) v(sclk23) v(clk23) v(sclk24) v(clk24) v(sclk25) v(clk25) v(sclk26) v(clk26) v(sclk27) v(clk27) v(sclk28) v(clk28) v(sclk29) v(clk29) v(sclk30) v(clk30) v(sclk31) v(clk31) v(sclk32) v(clk32)
 
 .control
 set num_threads=1
@@ -138,7 +138,7 @@ while k le 32
     let level = supply * (0.1 + 0.4*j)
     unlet spine_time
     unlet copy_time
-    meas tran spine_time when v(c$&k)=$&level rise=1
+    meas tran spine_time when v(sclk$&k)=$&level rise=1
     meas tran copy_time when v(clk$&k)=$&level rise=1
     let real[3*(k - 1) + j] = spine_time
     let copy[3*(k - 1) + j] = copy_time

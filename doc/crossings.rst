@@ -5,7 +5,7 @@ We run each block's shortest bench once, outside CI, at the corners that cross t
 specification's ranges: slow and hot, fast and cold, fast and hot at low supply, the
 skewed processes, and typical transistors with the passives at either end. The walk runs
 without mismatch here. Every figure below is from the schematic samplers and conditioner,
-with the line as the models configuration simulates it, from ``make crossings`` on revision 1e7c69b.
+with the line as the models configuration simulates it, from ``make crossings`` on revision 772135c.
 
 This file is written by ``scripts/crossings.py`` from the runs' own tables.
 
@@ -21,7 +21,7 @@ ss_hot (ss, 1.71 V, 85 C, R and C high)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 399.72
+     - 394.58
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
@@ -29,11 +29,11 @@ ss_hot (ss, 1.71 V, 85 C, R and C high)
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.6382
+     - -0.1401
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.01154
+     - 0.011947
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
@@ -41,11 +41,11 @@ ss_hot (ss, 1.71 V, 85 C, R and C high)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 2.9753
+     - 2.9757
      - missed on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 6.072
+     - 6.0723
      - met on the schematic
 
 ff_cold (ff, 1.89 V, -40 C, R and C low)
@@ -60,19 +60,19 @@ ff_cold (ff, 1.89 V, -40 C, R and C low)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 179.76
+     - 177.64
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
-     - 4
-     - missed on the schematic
+     - 0
+     - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.5548
+     - 0.2462
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.039859
+     - 0.041399
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
@@ -99,7 +99,7 @@ ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 219.94
+     - 215.32
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
@@ -107,11 +107,11 @@ ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.9411
+     - 0.3716
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.15048
+     - 0.15114
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
@@ -119,11 +119,11 @@ ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.6795
+     - 3.6789
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.4794
+     - 5.4818
      - met on the schematic
 
 sf (sf, 1.80 V, 27 C)
@@ -138,7 +138,7 @@ sf (sf, 1.80 V, 27 C)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 239.45
+     - 238.08
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
@@ -146,11 +146,11 @@ sf (sf, 1.80 V, 27 C)
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.4893
+     - 0.1584
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.025327
+     - 0.024561
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
@@ -158,7 +158,7 @@ sf (sf, 1.80 V, 27 C)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.9802
+     - 3.9803
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
@@ -177,7 +177,7 @@ fs (fs, 1.80 V, 27 C)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 301.08
+     - 297.21
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
@@ -185,11 +185,11 @@ fs (fs, 1.80 V, 27 C)
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.4912
+     - 0.295
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.029167
+     - 0.028863
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
@@ -201,7 +201,7 @@ fs (fs, 1.80 V, 27 C)
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.4411
+     - 5.4392
      - met on the schematic
 
 tt_rc_high (tt, 1.80 V, 27 C, R and C high)
@@ -216,7 +216,7 @@ tt_rc_high (tt, 1.80 V, 27 C, R and C high)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 250.84
+     - 245.82
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
@@ -224,11 +224,11 @@ tt_rc_high (tt, 1.80 V, 27 C, R and C high)
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.511
+     - 0.1925
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.066336
+     - 0.0662
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
@@ -236,11 +236,11 @@ tt_rc_high (tt, 1.80 V, 27 C, R and C high)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.7027
+     - 3.7026
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.8925
+     - 5.8917
      - met on the schematic
 
 tt_rc_low (tt, 1.80 V, 27 C, R and C low)
@@ -255,7 +255,7 @@ tt_rc_low (tt, 1.80 V, 27 C, R and C low)
      - Status
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 252.75
+     - 247.83
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
@@ -263,21 +263,70 @@ tt_rc_low (tt, 1.80 V, 27 C, R and C low)
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.511
+     - 0.1925
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.066336
+     - 0.0662
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
-     - 46.549
+     - 46.545
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.7036
+     - 3.7029
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.8915
+     - 5.8919
      - met on the schematic
+
+Wire capacitance (tt, 1.80 V, 27 C)
+-----------------------------------
+
+The kit gives Magic no interconnect corners, so we assume that every wire capacitance can
+be 10% below or above its extracted or estimated value. ``crossings/wires.toml`` runs the
+``line`` and ``walk`` benches at tt on copies of the cells, benches and extracted line in
+which every capacitor of the extracted line, every estimated ``cw_`` wire load and the
+spine's capacitance are scaled together. The 1.00 copy checks that the copies reproduce
+the nominal design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Wire C × 0.90
+     - Wire C × 1.00
+     - Wire C × 1.10
+   * - Fine LSB of the line and mirror, nominal
+     - at least 35, at most 70 ps
+     - 45.007 (met)
+     - 46.549 (met)
+     - 48.079 (met)
+   * - Coarse LSB of the line and mirror, nominal, against the 231 ps budget
+     - at most 231 ps
+     - 166.59 (met)
+     - 172.35 (met)
+     - 178.23 (met)
+   * - Range ratio of the line and mirror, nominal
+     - at least 3.4, at most 4.6
+     - 3.7014 (met)
+     - 3.7026 (met)
+     - 3.707 (met)
+   * - 34-stage coarse line with the samplers evaluating, nominal
+     - at most 8.5 ns
+     - 5.7022 (met)
+     - 5.892 (met)
+     - 6.0802 (met)
+   * - Spread of the 32 sampler clocks along the spine
+     - at most 4 ps
+     - 0.7 (met)
+     - 0.7 (met)
+     - 0.8 (met)
+   * - Slowest 10-90% sampler clock edge on the spine
+     - at most 60 ps
+     - 44.8 (met)
+     - 45.1 (met)
+     - 45.5 (met)

@@ -220,7 +220,8 @@ The driver is sized for 6.5 fF of clock gate per sampler.
   ss_cold, ff_hot and at ff, 1.89 V, -40 C. The old deck, with 8 samplers on the driver and a
   lumped 32 fF, still gives four 10 mV decisions at mid-rail at ff, 1.89 V, -40 C with the new
   driver, while the new deck with pairs of samplers on one 1 kOhm tap gives none. The mid-rail
-  decisions came from the edge of a driver built for 32 samplers and loaded by 8.
+  decisions came from the edge of a driver built for 32 samplers and loaded by 8. The crossing
+  runs now read no decision error at any of the seven crossing corners (``make crossings``).
 - The kit's metal4 resistor model sets ``tref = 30``, which ngspice ignores with a warning, so
   its temperature coefficient is taken from 27 C. That puts R about 1% high, which is left in.
 

@@ -101,7 +101,7 @@ def test_elmore_count_of_a_known_ladder():
 
 
 @pytest.mark.parametrize("deck", ["cells/tdc.spice", "benches/line.sp", "benches/walk.sp",
-                                  "benches/decisions.sp", "benches/conditioner.sp"])
+                                  "benches/decisions.sp", "benches/conditioner.sp", "benches/sampler_clocks.sp"])
 def test_each_sampler_on_its_own_spine_node(deck):
     text = (ROOT / deck).read_text()
     nodes = " ".join(f"sclk{k}" for k in range(1, SAMPLERS + 1))
