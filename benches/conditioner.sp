@@ -126,12 +126,12 @@ cw_q29 q29 vss 2f
 cw_q30 q30 vss 2f
 cw_q31 q31 vss 2f
 cw_q32 q32 vss 2f
-xregister0 stop vss vdd vss vss vdd vdd q0 sky130_fd_sc_hd__dfrtp_1
-xregister1 stop vdd vdd vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
-xregister2 stop vss vdd vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
-xregister3 stop vdd vdd vss vss vdd vdd q3 sky130_fd_sc_hd__dfrtp_1
-xregister4 stop vss vdd vss vss vdd vdd q4 sky130_fd_sc_hd__dfrtp_1
-xregister5 stop vdd vdd vss vss vdd vdd q5 sky130_fd_sc_hd__dfrtp_1
+xregister0 stop vss vdd vss vss vdd vdd code_q0 sky130_fd_sc_hd__dfrtp_1
+xregister1 stop vdd vdd vss vss vdd vdd code_q1 sky130_fd_sc_hd__dfrtp_1
+xregister2 stop vss vdd vss vss vdd vdd code_q2 sky130_fd_sc_hd__dfrtp_1
+xregister3 stop vdd vdd vss vss vdd vdd code_q3 sky130_fd_sc_hd__dfrtp_1
+xregister4 stop vss vdd vss vss vdd vdd code_q4 sky130_fd_sc_hd__dfrtp_1
+xregister5 stop vdd vdd vss vss vdd vdd code_q5 sky130_fd_sc_hd__dfrtp_1
 cw_stop stop vss 5f
 
 .tran 1p 25n 0 5p
