@@ -27,7 +27,8 @@ vstop stop_source 0 pwl(0 0 1n 0 1.05n {vdd} 10n {vdd} 10.05n 0 21n 0 21.05n {vd
 xstopbuffer stop_source vss vss vdd_bench vdd_bench stop sky130_fd_sc_hd__buf_4
 cw_stop stop vss 10f
 xclock stop sclk vdd_clock vss clock_driver
-cw_sclk sclk vss 32f
+* The samplers under test sit at the spine's far end, where its edge is slowest.
+xspine sclk sclk1 sclk2 sclk3 sclk4 sclk5 sclk6 sclk7 sclk8 sclk9 sclk10 sclk11 sclk12 sclk13 sclk14 sclk15 sclk16 sclk17 sclk18 sclk19 sclk20 sclk21 sclk22 sclk23 sclk24 sclk25 sclk26 sclk27 sclk28 sclk29 sclk30 sclk31 sclk32 vss clock_spine
 
 * REFERENCE
 xreference vref vdd vss vref
@@ -40,97 +41,97 @@ cw_vref vref vss 20f
 vtap_oddlow source_oddlow 0 pwl(0 {first_oddlow} 15n {first_oddlow} 16n {second_oddlow})
 rtap_oddlow source_oddlow tap_oddlow 1k
 cw_tap_oddlow tap_oddlow vss 6f
-xoddlow sclk tap_oddlow vref q_oddlow qb_oddlow vdd_dut vss strongarm_ff
+xoddlow sclk32 tap_oddlow vref q_oddlow qb_oddlow vdd_dut vss strongarm_ff
 xload_oddlow q_oddlow vss vdd_bench vss vss vdd_bench vdd_bench majority_oddlow sky130_fd_sc_hd__maj3_1
 cw_q_oddlow q_oddlow vss 2f
 
 vtap_oddhigh source_oddhigh 0 pwl(0 {first_oddhigh} 15n {first_oddhigh} 16n {second_oddhigh})
 rtap_oddhigh source_oddhigh tap_oddhigh 1k
 cw_tap_oddhigh tap_oddhigh vss 6f
-xoddhigh sclk tap_oddhigh vref q_oddhigh qb_oddhigh vdd_dut vss strongarm_ff
+xoddhigh sclk31 tap_oddhigh vref q_oddhigh qb_oddhigh vdd_dut vss strongarm_ff
 xload_oddhigh q_oddhigh vss vdd_bench vss vss vdd_bench vdd_bench majority_oddhigh sky130_fd_sc_hd__maj3_1
 cw_q_oddhigh q_oddhigh vss 2f
 
 vtap_evenlow source_evenlow 0 pwl(0 {first_evenlow} 15n {first_evenlow} 16n {second_evenlow})
 rtap_evenlow source_evenlow tap_evenlow 1k
 cw_tap_evenlow tap_evenlow vss 6f
-xevenlow sclk vref tap_evenlow q_evenlow qb_evenlow vdd_dut vss strongarm_ff
+xevenlow sclk30 vref tap_evenlow q_evenlow qb_evenlow vdd_dut vss strongarm_ff
 xload_evenlow q_evenlow vss vdd_bench vss vss vdd_bench vdd_bench majority_evenlow sky130_fd_sc_hd__maj3_1
 cw_q_evenlow q_evenlow vss 2f
 
 vtap_evenhigh source_evenhigh 0 pwl(0 {first_evenhigh} 15n {first_evenhigh} 16n {second_evenhigh})
 rtap_evenhigh source_evenhigh tap_evenhigh 1k
 cw_tap_evenhigh tap_evenhigh vss 6f
-xevenhigh sclk vref tap_evenhigh q_evenhigh qb_evenhigh vdd_dut vss strongarm_ff
+xevenhigh sclk29 vref tap_evenhigh q_evenhigh qb_evenhigh vdd_dut vss strongarm_ff
 xload_evenhigh q_evenhigh vss vdd_bench vss vss vdd_bench vdd_bench majority_evenhigh sky130_fd_sc_hd__maj3_1
 cw_q_evenhigh q_evenhigh vss 2f
 
 * CAPACITANCE AND KICKBACK PROBE
 vprobe probe 0 pwl(0 {probe_low} 8n {probe_low} 8.05n {probe_high} 18n {probe_high} 18.05n {probe_low})
-xprobe sclk probe vref q_probe qb_probe vdd vss strongarm_ff
+xprobe sclk27 probe vref q_probe qb_probe vdd vss strongarm_ff
 cw_q_probe q_probe vss 2f
 
 * FULL-SWING SAMPLER
 vswing swing_source 0 pwl(0 {vdd} 15n {vdd} 15.05n 0)
 xswingdriver swing_source vss vss vdd_bench vdd_bench tap_swing sky130_fd_sc_hd__inv_1
 cw_tap_swing tap_swing vss 6f
-xswing sclk tap_swing vref q_swing qb_swing vdd vss strongarm_ff
+xswing sclk28 tap_swing vref q_swing qb_swing vdd vss strongarm_ff
 cw_q_swing q_swing vss 2f
 
 * OTHER SAMPLERS
 * The rest of the 32 sit on rail taps, as in a conversion, and load the spine and vref.
-xsampler7 sclk vss vref q7 qb7 vdd_hold vss strongarm_ff
+xsampler1 sclk1 vss vref q1 qb1 vdd_hold vss strongarm_ff
+cw_q1 q1 vss 2f
+xsampler2 sclk2 vref vdd q2 qb2 vdd vss strongarm_ff
+cw_q2 q2 vss 2f
+xsampler3 sclk3 vdd vref q3 qb3 vdd vss strongarm_ff
+cw_q3 q3 vss 2f
+xsampler4 sclk4 vref vss q4 qb4 vdd vss strongarm_ff
+cw_q4 q4 vss 2f
+xsampler5 sclk5 vss vref q5 qb5 vdd vss strongarm_ff
+cw_q5 q5 vss 2f
+xsampler6 sclk6 vref vdd q6 qb6 vdd vss strongarm_ff
+cw_q6 q6 vss 2f
+xsampler7 sclk7 vdd vref q7 qb7 vdd vss strongarm_ff
 cw_q7 q7 vss 2f
-xsampler8 sclk vref vdd q8 qb8 vdd vss strongarm_ff
+xsampler8 sclk8 vref vss q8 qb8 vdd vss strongarm_ff
 cw_q8 q8 vss 2f
-xsampler9 sclk vdd vref q9 qb9 vdd vss strongarm_ff
+xsampler9 sclk9 vss vref q9 qb9 vdd vss strongarm_ff
 cw_q9 q9 vss 2f
-xsampler10 sclk vref vss q10 qb10 vdd vss strongarm_ff
+xsampler10 sclk10 vref vdd q10 qb10 vdd vss strongarm_ff
 cw_q10 q10 vss 2f
-xsampler11 sclk vss vref q11 qb11 vdd vss strongarm_ff
+xsampler11 sclk11 vdd vref q11 qb11 vdd vss strongarm_ff
 cw_q11 q11 vss 2f
-xsampler12 sclk vref vdd q12 qb12 vdd vss strongarm_ff
+xsampler12 sclk12 vref vss q12 qb12 vdd vss strongarm_ff
 cw_q12 q12 vss 2f
-xsampler13 sclk vdd vref q13 qb13 vdd vss strongarm_ff
+xsampler13 sclk13 vss vref q13 qb13 vdd vss strongarm_ff
 cw_q13 q13 vss 2f
-xsampler14 sclk vref vss q14 qb14 vdd vss strongarm_ff
+xsampler14 sclk14 vref vdd q14 qb14 vdd vss strongarm_ff
 cw_q14 q14 vss 2f
-xsampler15 sclk vss vref q15 qb15 vdd vss strongarm_ff
+xsampler15 sclk15 vdd vref q15 qb15 vdd vss strongarm_ff
 cw_q15 q15 vss 2f
-xsampler16 sclk vref vdd q16 qb16 vdd vss strongarm_ff
+xsampler16 sclk16 vref vss q16 qb16 vdd vss strongarm_ff
 cw_q16 q16 vss 2f
-xsampler17 sclk vdd vref q17 qb17 vdd vss strongarm_ff
+xsampler17 sclk17 vss vref q17 qb17 vdd vss strongarm_ff
 cw_q17 q17 vss 2f
-xsampler18 sclk vref vss q18 qb18 vdd vss strongarm_ff
+xsampler18 sclk18 vref vdd q18 qb18 vdd vss strongarm_ff
 cw_q18 q18 vss 2f
-xsampler19 sclk vss vref q19 qb19 vdd vss strongarm_ff
+xsampler19 sclk19 vdd vref q19 qb19 vdd vss strongarm_ff
 cw_q19 q19 vss 2f
-xsampler20 sclk vref vdd q20 qb20 vdd vss strongarm_ff
+xsampler20 sclk20 vref vss q20 qb20 vdd vss strongarm_ff
 cw_q20 q20 vss 2f
-xsampler21 sclk vdd vref q21 qb21 vdd vss strongarm_ff
+xsampler21 sclk21 vss vref q21 qb21 vdd vss strongarm_ff
 cw_q21 q21 vss 2f
-xsampler22 sclk vref vss q22 qb22 vdd vss strongarm_ff
+xsampler22 sclk22 vref vdd q22 qb22 vdd vss strongarm_ff
 cw_q22 q22 vss 2f
-xsampler23 sclk vss vref q23 qb23 vdd vss strongarm_ff
+xsampler23 sclk23 vdd vref q23 qb23 vdd vss strongarm_ff
 cw_q23 q23 vss 2f
-xsampler24 sclk vref vdd q24 qb24 vdd vss strongarm_ff
+xsampler24 sclk24 vref vss q24 qb24 vdd vss strongarm_ff
 cw_q24 q24 vss 2f
-xsampler25 sclk vdd vref q25 qb25 vdd vss strongarm_ff
+xsampler25 sclk25 vss vref q25 qb25 vdd vss strongarm_ff
 cw_q25 q25 vss 2f
-xsampler26 sclk vref vss q26 qb26 vdd vss strongarm_ff
+xsampler26 sclk26 vref vdd q26 qb26 vdd vss strongarm_ff
 cw_q26 q26 vss 2f
-xsampler27 sclk vss vref q27 qb27 vdd vss strongarm_ff
-cw_q27 q27 vss 2f
-xsampler28 sclk vref vdd q28 qb28 vdd vss strongarm_ff
-cw_q28 q28 vss 2f
-xsampler29 sclk vdd vref q29 qb29 vdd vss strongarm_ff
-cw_q29 q29 vss 2f
-xsampler30 sclk vref vss q30 qb30 vdd vss strongarm_ff
-cw_q30 q30 vss 2f
-xsampler31 sclk vss vref q31 qb31 vdd vss strongarm_ff
-cw_q31 q31 vss 2f
-xsampler32 sclk vref vdd q32 qb32 vdd vss strongarm_ff
-cw_q32 q32 vss 2f
 
 * Timed runs keep a 20 ps step limit. At 100 ps resolve_ps read 15 ps long against a 10 ps run.
 .tran 1p 22.2n 0 20p
@@ -166,23 +167,32 @@ tran 1p 22.2n 0 20p
 let half = v(vdd)[0] / 2
 let low = v(vdd)[0] * 0.1
 let high = v(vdd)[0] * 0.9
-meas tran tclk when v(sclk)=$&half rise=2
-meas tran trise10 when v(sclk)=$&low rise=2
-meas tran trise90 when v(sclk)=$&high rise=2
-meas tran tfall90 when v(sclk)=$&high fall=1
-meas tran tfall10 when v(sclk)=$&low fall=1
+meas tran tstop when v(stop)=$&half rise=2
+meas tran trise10 when v(sclk32)=$&low rise=2
+meas tran trise90 when v(sclk32)=$&high rise=2
+meas tran tfall90 when v(sclk32)=$&high fall=1
+meas tran tfall10 when v(sclk32)=$&low fall=1
 let clock_edge_ps = max(trise90 - trise10, tfall10 - tfall90) * 1e12
 print clock_edge_ps
+
+* Each decision is timed from the 50% crossing of its own sampler's clock node.
+meas tran tclk_oddlow when v(sclk32)=$&half rise=2
+meas tran tclk_oddhigh when v(sclk31)=$&half rise=2
+meas tran tclk_evenlow when v(sclk30)=$&half rise=2
+meas tran tclk_evenhigh when v(sclk29)=$&half rise=2
+meas tran tclk_swing when v(sclk28)=$&half rise=2
+let clock_delay_ps = (tclk_oddlow - tstop) * 1e12
+print clock_delay_ps
 
 * Odd samplers end with q high when their tap rose above vref, even samplers with q low.
 meas tran tq_oddlow when v(q_oddlow)=$&half rise=1 td=20.5n
 meas tran tq_oddhigh when v(q_oddhigh)=$&half fall=1 td=20.5n
 meas tran tq_evenlow when v(q_evenlow)=$&half fall=1 td=20.5n
 meas tran tq_evenhigh when v(q_evenhigh)=$&half rise=1 td=20.5n
-let resolve_ps = (max(max(tq_oddlow, tq_oddhigh), max(tq_evenlow, tq_evenhigh)) - tclk) * 1e12
+let resolve_ps = max(max(tq_oddlow - tclk_oddlow, tq_oddhigh - tclk_oddhigh), max(tq_evenlow - tclk_evenlow, tq_evenhigh - tclk_evenhigh)) * 1e12
 print resolve_ps
 meas tran tq_swing when v(q_swing)=$&half rise=1 td=20.5n
-let clk_to_q_ps = (tq_swing - tclk) * 1e12
+let clk_to_q_ps = (tq_swing - tclk_swing) * 1e12
 print clk_to_q_ps
 
 * INPUT CAPACITANCE AND KICKBACK
