@@ -8,7 +8,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup tools tables netlist layout extract rtl-test pytest convert check signoff crossings plots pending clean
+.PHONY: setup tools tables netlist layout extract rtl-test pytest convert sweep sweep-converter check signoff crossings plots pending clean
 
 setup: tools $(VENV)/.installed
 
@@ -50,6 +50,14 @@ pytest: setup
 
 convert: setup netlist extract
 	signoff sim $(SIGNOFF_CONFIG) convert --corner tt
+
+# The dense sweep at the slow corner, outside CI
+sweep: setup netlist extract
+	signoff sim $(SIGNOFF_CONFIG) sweep --corner ss_cold --out build/sweep
+
+# The same schedule on the whole converter, through its conditioner and encoder (doc/crossings.rst)
+sweep-converter: setup netlist extract
+	signoff sim crossings/kerf_tdc.toml sweep_converter --corner ss_cold --out build/sweep_converter
 
 # Every configuration runs, and the first failure is reported after all have run.
 signoff: setup netlist extract
