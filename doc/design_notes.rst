@@ -391,3 +391,47 @@ Benches
 - The first whole-converter run used ``reltol=1e-4`` and had not finished
   ``convert`` after 10 minutes of one core. The benches now run at the
   simulator's default tolerances.
+- ``conditioner`` named the output register's Q pins ``q0`` to ``q5``, and the
+  32 samplers hung on the stop spine drive ``q1`` to ``q32``, so ``q1`` to
+  ``q5`` had two drivers and registers 2 and 4 (D at ``vss``) fought samplers
+  2 and 4 for the rest of each period. The register outputs are now
+  ``code_q0`` to ``code_q5``. The bench then gives a chain mismatch of 0.19,
+  -0.43 and 0.39 ps at tt, ss_cold and ff_hot and 0.25 ps at ff, 1.89 V,
+  -40 C, and pin capacitances 0.07, 0.15, 0.04 and 0.04% apart
+  (``conditioner``, extracted line, nominal), inside the -0.4 to 0.4 ps
+  recorded before, so the fight had not moved the stop chain's delay.
+- ``sampler`` still clocked its samplers from the driver into a lumped 32 fF,
+  while the driver had been sized for the metal4 ladder and its 32 samplers.
+  The bench now carries the spine with all 32 samplers on it, the four
+  samplers under test on nodes 29 to 32 at the far end, the full-swing and
+  probe samplers on 28 and 27, and times each decision from its own clock
+  node's 50% crossing. It gives ``resolve_ps`` of 248, 433 and 189 ps,
+  ``clk_to_q_ps`` of 145.7, 191.4 and 119.0 ps, a far-end clock edge of 49.2,
+  53.5 and 48.4 ps, a clock delay from ``stop`` to sampler 32 of 256, 318 and
+  215 ps and a clock energy of 2.31, 1.94 and 2.86 pJ at tt, ss_cold and
+  ff_hot (``sampler``, nominal). The 1 mV decisions still read 2 errors at each
+  corner, as the samplers' tap offsets of -4.5 to 3.4 mV would have them.
+- The first ``sweep`` timed its stop delays at the kit buffers' outputs, whose
+  50% crossings moved by up to 10 ps with the time step, so neighbouring
+  delays came out 0.01 to 0.49 LSB apart. The delays are now timed at the
+  start and stop sources.
+- A periodic ``pulse`` start source then lost whole edges. At 1965 ns the
+  simulator stepped from the foot of the 50 ps ramp to 70 ps past it, so the
+  line started 10 ps late in that period, and the two conversions of one point
+  were 10 ps apart. Both sources are now PWL, whose corners are kept as
+  breakpoints, and the post script fails a ramp with no time point on it.
+- The first ``sweep`` took 10.0 minutes of one core at tt with the default
+  sparse solver and 36 points. KLU gave the same walk to 0.01 ps in 30% less
+  time, a 2 ns step limit saves a little while the line rests, and 34 points
+  at 0.24 LSB still span nine codes. Each corner then takes 6.0 to 6.1
+  core-minutes here with three other simulations running beside it, above the
+  5 minutes aimed at, and 5.2 core-minutes at ff_hot. About 190 time points a
+  period go into the two edge walks and the two clock edges, so the cost is the
+  137 periods that two histories for each of 34 points need.
+- With those repairs ``sweep`` reads codes 13 to 21 at tt, ss_cold and ff_hot
+  and no reversal at any of them (extracted line, nominal). At ss_cold the
+  codes alternate narrow and wide (three, six, two, six, two and seven points
+  for codes 14 to 19), and one point at 16.46 LSB reads 20 after the long
+  conversion and 21 after the short one, one step of history at a code edge
+  that a neighbour does not contradict. The finding's case, a rising tap's
+  sampler reading 0 inside a wide code, does not appear with the spine ladder.
