@@ -435,3 +435,28 @@ Benches
   conversion and 21 after the short one, one step of history at a code edge
   that a neighbour does not contradict. The finding's case, a rising tap's
   sampler reading 0 inside a wide code, does not appear with the spine ladder.
+- ``make sweep-converter`` runs the same schedule on the whole converter
+  (``benches/sweep_converter.sp``, through ``benches/harness.inc``, the
+  conditioner and the encoder, codes read from the registered outputs). At
+  ss_cold it reads codes 13 to 21 with no reversal, no point whose two
+  histories differ, and every short and long conversion right (extracted line,
+  nominal, 27.5 minutes of one core). Its stop path is 590 ps from ``fb_src``
+  to sampler 16 against 390 ps from ``stop_src`` in ``sweep``, because the
+  conditioner comes in between.
+- ``transfer_fine`` and ``transfer_coarse`` took 9.1, 7.4, 6.8 and 6.6
+  core-minutes (fine at tt and ss_cold, coarse at tt and ss_cold) with the
+  default sparse solver. With KLU they take 4.5, 5.1, 3.6 and 5.0, with the
+  same points, runs and tolerances (part of the difference at tt is the load
+  beside the first runs). Fine mode at tt and coarse mode at ss_cold give the
+  same figures to the last digit, and coarse mode at tt moves by 0.001 LSB of
+  offset with a walk LSB of 171.52 against 172.07 ps. In fine mode at ss_cold
+  one point at -78.5 ps reads code 3 instead of 4, which moves
+  ``max_error_lsb`` from 0.706 to 0.768 and ``code_offset_lsb`` from 4.609 to
+  4.547, with ``floor_misfit_lsb`` at 0.263 in both. That point sits at a
+  sampler's threshold inside the odd/even alternation, where the solver's
+  rounding alone decides it.
+- A 2 ns step limit in the probe and conversion runs, tried with KLU, moved one
+  measured stop delay at ss_cold by 3.7 ps and its code from 8 to 9, so that
+  fine mode read 0.947 LSB of error and 0.508 of misfit. The transfer benches
+  time their delays at the kit buffers' outputs, whose crossings move with the
+  step as in ``sweep``, so their step limit stays at 1 ns.
