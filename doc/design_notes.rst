@@ -409,8 +409,11 @@ Benches
   ``clk_to_q_ps`` of 145.7, 191.4 and 119.0 ps, a far-end clock edge of 49.2,
   53.5 and 48.4 ps, a clock delay from ``stop`` to sampler 32 of 256, 318 and
   215 ps and a clock energy of 2.31, 1.94 and 2.86 pJ at tt, ss_cold and
-  ff_hot (``sampler``, nominal). The 1 mV decisions still read 2 errors at each
-  corner, as the samplers' tap offsets of -4.5 to 3.4 mV would have them.
+  ff_hot (``sampler``, nominal). The lumped deck, run again on the same
+  revision, gave 246.8, 430.4 and 189.9 ps, 145.8, 190.9 and 119.5 ps, 48.2,
+  51.9 and 46.4 ps and 2.27, 1.90 and 2.81 pJ, so the far end costs at most
+  3 ps of resolve time. The 1 mV decisions read 2 errors at each corner in
+  both decks, as the samplers' tap offsets of -4.5 to 3.4 mV would have them.
 - The first ``sweep`` timed its stop delays at the kit buffers' outputs, whose
   50% crossings moved by up to 10 ps with the time step, so neighbouring
   delays came out 0.01 to 0.49 LSB apart. The delays are now timed at the
