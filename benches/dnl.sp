@@ -6,6 +6,9 @@
 .csparam bracket_after=12e-12
 .csparam search_steps=7
 
+* SOLVER
+.option klu
+
 .include benches/taps.inc
 
 .end

@@ -463,3 +463,10 @@ Benches
   fine mode read 0.947 LSB of error and 0.508 of misfit. The transfer benches
   time their delays at the kit buffers' outputs, whose crossings move with the
   step as in ``sweep``, so their step limit stays at 1 ns.
+- ``dnl`` with KLU took 2.1 core-minutes for two samples at tt against 2.9
+  with the default solver, and gave ``dnl_max_lsb`` of 0.2613 and 0.2613
+  against 0.2613 and 0.2602, with the odd and even means within 0.22 ps and
+  ``offset_spread_ps`` within 0.12 ps of the old runs, about the search's own
+  resolution. The 20 samples of CI then cost about 8 core-minutes less. The
+  shared ``benches/taps.inc`` is unchanged, so the ``model`` bench still runs on
+  the default solver.
