@@ -183,6 +183,8 @@ Other targets:
 | `make layout` | draws the line and mirror into `build/gds/tdc_line.gds` |
 | `make extract` | extracts the drawn line with Magic through `signoff extract` and merges each device's fingers into `build/extracted/tdc_line_nf.spice`, the netlist that both configurations simulate |
 | `make crossings` | runs the blocks' shortest benches at the crossing corners of `crossings/kerf_tdc.toml`, outside CI, and writes `doc/crossings.rst` |
+| `make sweep` | runs the dense sweep of fine stop delays (`sweep`) at ss_cold into `build/sweep`, outside CI |
+| `make sweep-converter` | runs the same sweep on the whole converter, through its conditioner and encoder, at ss_cold into `build/sweep_converter` (about 28 minutes of one core) |
 | `make tables` | writes the device and delay tables to `build/tables/` and redraws the plots in `doc/plots/` |
 | `make plots` | redraws the datasheet's plots in `doc/plots/` from the last `signoff run` of `signoff/kerf_tdc.toml` (`scripts/plots.py`) |
 
