@@ -93,20 +93,19 @@ MIRROR_NMOS = [
     ("xsnon", 0.5, 0.15, 1, "gate_n", "range", "vbn"),
     ("xsnoff", 0.5, 0.15, 1, "gate_n", "range_b", "vss"),
     ("xspnon", 0.5, 0.15, 1, "gate_p", "range", "vbp"),
-    ("xsfr", 0.5, 0.15, 2, "front_p", "range", "front_coarse"),
     ("xsfp", 0.5, 0.15, 4, "vbp", "range", "vbp_coarse"),
+    ("xtrack_short", 0.5, 0.5, 1, "vbp", "range", "vss"),
 ]
 MIRROR_NMOS_GROUPS = [
     [
         ("xfoutp", 2.0, 2.0, 30, "vbp", "ibias", "vss"),
         ("xfoutpc", 2.0, 2.0, 30, "vbp_coarse", "ibias", "vss"),
         ("xfoutr", 2.0, 2.0, 12, "front_p", "ibias", "vss"),
-        ("xfoutrc", 2.0, 2.0, 12, "front_coarse", "ibias", "vss"),
         ("xfin", 2.0, 0.25, 8, "ibias", "ibias", "vss"),
     ],
+    [("xtrack_long", 0.5, 2.0, 9, "vbp", "range", "vss")],
     [
         ("xdnc", 0.5, 0.15, 136, "vbn", "gate_n", "vss"),
-        ("xrnc", 0.5, 0.15, 60, "vbp", "gate_n", "vss"),
         ("xdn", 0.5, 0.15, 2, "vbn", "vbn", "vss"),
         ("xrn", 0.5, 0.15, 2, "vbp", "vbn", "vss"),
     ],
@@ -115,14 +114,17 @@ MIRROR_PMOS = [
     ("xrbp", 0.42, 0.15, 2, "range_b", "range", "vdd"),
     ("xspon", 0.5, 0.15, 1, "gate_p", "range_b", "vbp"),
     ("xspoff", 0.5, 0.15, 1, "gate_p", "range", "vdd"),
+    ("xsfine", 0.5, 0.15, 8, "vbn", "range", "fine_n"),
 ]
 MIRROR_PMOS_GROUPS = [
     [
-        ("xfpout", 2.0, 2.0, 38, "vbn", "front_p", "vdd"),
+        ("xfpout", 2.0, 2.0, 38, "fine_n", "front_p", "vdd"),
         ("xfpin", 2.0, 2.0, 8, "front_p", "front_p", "vdd"),
     ],
+    [("xtrack_p", 0.5, 2.0, 46, "vbp", "range_b", "vdd")],
     [
         ("xdpc", 0.5, 0.15, 246, "vbp", "gate_p", "vdd"),
+        ("xcopy", 0.5, 0.15, 170, "vbn", "gate_p", "vdd"),
         ("xdp", 0.5, 0.15, 6, "vbp", "vbp", "vdd"),
     ],
 ]
@@ -133,20 +135,21 @@ CBN_SIDE = 10.0  # xcbn, vbn over vss
 CBP_SIDE = 14.0  # xcbp, vdd over vbp
 # Met3 tracks of the mirror. NMOS stubs reach the low ones and PMOS stubs the high ones, so
 # stubs of the two rows never meet. A net on both rows has a tie between its two tracks. The
-# coarse front nets share a height with a net whose stubs all lie left of theirs.
+# coarse front net shares a height with a net whose stubs all lie left of its own.
 LOW_TRACKS = {
     "range_b": 0.6,
     "vbp_coarse": 0.6,
     "vbp": 1.4,
     "gate_p": 2.2,
-    "front_coarse": 2.2,
     "vbn": VBN_TRACK,
     "ibias": 4.45,
     "gate_n": 5.2,
     "front_p": 5.95,
     "range": 6.7,
 }
-HIGH_TRACKS = {"range": 7.9, "range_b": 8.6, "front_p": 9.3, "vbn": 10.0, "gate_p": 10.7, "vbp": VBP_TRACK}
+HIGH_TRACKS = {
+    "range": 7.9, "range_b": 8.6, "front_p": 9.3, "vbn": 10.0, "gate_p": 10.7, "fine_n": 11.4, "vbp": VBP_TRACK,
+}
 RAILS = {"vss": sum(VSS_RAIL) / 2, "vdd": sum(VDD_RAIL) / 2}
 
 
