@@ -59,8 +59,8 @@ xrn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.29 pd=2
 xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 6 units; 4 left vbp 1.8 mV from final 80 ns after the change to fine
 xdpc vbp gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=123 l=0.15 nf=246 ad=35.67 as=35.67 pd=246.58 ps=246.58 $ 246 more in coarse, 252 in all
 xcopy vbn gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=85 l=0.15 nf=170 ad=24.65 as=24.65 pd=170.58 ps=170.58 $ 170 of the diode's 252 units into the NMOS diode in coarse
-xspon gate_p range_b vbp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ carries no DC current
-xspnon gate_p range vbp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes vbp where the PMOS alone is too weak (ss_cold)
+xspon gate_p range_b vbp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries no DC current; 4 units, as one left gate_p 9 mV behind vbp 80 ns after the change to coarse at ss_cold
+xspnon gate_p range vbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes vbp where the PMOS alone is too weak (ss_cold)
 xspoff gate_p range vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the coarse units off in fine
 
 * DECOUPLING

@@ -92,7 +92,7 @@ MIRROR_NMOS = [
     ("xrbn", 0.42, 0.15, 1, "range_b", "range", "vss"),
     ("xsnon", 0.5, 0.15, 1, "gate_n", "range", "vbn"),
     ("xsnoff", 0.5, 0.15, 1, "gate_n", "range_b", "vss"),
-    ("xspnon", 0.5, 0.15, 1, "gate_p", "range", "vbp"),
+    ("xspnon", 0.5, 0.15, 4, "gate_p", "range", "vbp"),
     ("xsfp", 0.5, 0.15, 4, "vbp", "range", "vbp_coarse"),
     ("xtrack_short", 0.5, 0.5, 1, "vbp", "range", "vss"),
 ]
@@ -112,7 +112,7 @@ MIRROR_NMOS_GROUPS = [
 ]
 MIRROR_PMOS = [
     ("xrbp", 0.42, 0.15, 2, "range_b", "range", "vdd"),
-    ("xspon", 0.5, 0.15, 1, "gate_p", "range_b", "vbp"),
+    ("xspon", 0.5, 0.15, 4, "gate_p", "range_b", "vbp"),
     ("xspoff", 0.5, 0.15, 1, "gate_p", "range", "vdd"),
     ("xsfine", 0.5, 0.15, 8, "vbn", "range", "fine_n"),
 ]
