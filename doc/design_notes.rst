@@ -100,6 +100,48 @@ Delay line and bias mirror
   less tap wiring or a stronger inverter and more current, would bring the two
   LSBs back under one current.
 
+Coarse current that tracks the stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We keep the drawn cell and make the coarse current follow the stage it starves. A fine mode that
+is again mostly starved would need a starved share that the drawn tap cannot give (first entry
+above), and a new cell and a new drawing of the array. In coarse, the PMOS diode's current is now
+set by tracking devices whose gates sit at the rails through ``range`` and ``range_b``, and a PMOS
+copy of that diode (170 of its 252 units) feeds the NMOS diode, so both rails follow one current.
+The fine mode is unchanged: every tracking device and the copy are off, and the fine LSB and bias
+voltages read the same to 0.1 ps and 2 mV (``walk``, extracted line, nominal, twelve ends).
+
+The figures of the trials below come from the ``walk`` deck at the twelve supply and temperature
+ends of tt, ss and ff, with the trial devices added to the extracted netlist, nominal.
+
+- At a fixed current a starved stage waits for its input to reach the inverter's threshold, so
+  the coarse LSB falls with the threshold as the die heats. With the bench current the coarse
+  LSB fell from 217.6 to 166.7 ps from -40 to 85 C (tt, 1.71 V) while the coarse diode current
+  fell from 214 to 192 uA, and the fine LSB rose from 50.4 to 51.0 ps. Scaling the pin's current
+  by 0.75 gave each end's current for a ratio of 4: it falls to 0.56 to 0.64 of its cold value
+  at 85 C and is 1.47 to 1.55 times higher at ff than at ss.
+- One unit of the inverter's NMOS with its gate at ``vdd``, sinking from ``vbp``, and one unit of
+  its PMOS with its gate at ``vss``, feeding ``vbn``, in place of the coarse front outputs, gave
+  a range ratio of 2.92 to 4.52. A short NMOS at ``vdd`` loses only 16% of its current from -40
+  to 85 C and gains 23% from 1.71 to 1.89 V, and the PMOS gains 20% with heat, against the 40%
+  loss that the stage needs.
+- With the fine front outputs still feeding both diodes in coarse, half the ``vbn`` current was
+  the bench's, and the ratio spread over 3.33 to 4.58. The fine output into the NMOS diode now
+  passes a switch (``xsfine``) that opens in coarse, and the fine output into the PMOS diode and
+  the coarse front output (together 110 uA at tt) are kept as the bench's share.
+- The tracking devices are a short NMOS (0.5/0.5 um), which follows the inverter's drive over
+  process, nine long NMOS units (0.5/2 um), whose mobility adds the fall with heat, and 46 long
+  PMOS units (0.5/2 um), which take current from the diode and rise with heat and supply, so
+  they cancel most of the supply slope. The sizes came from a linear fit of each end's current
+  to the devices' contributions over ten trial mixes. The mix with short and medium NMOS gave
+  3.62 to 4.18, and the final mix 3.74 to 4.02. The subtraction makes the ratio sensitive to the
+  PMOS count: 44 units in place of 46 lower it by about 2.5%.
+- With one unit in each device of the gate switch of the coarse PMOS units, ``gate_p`` lagged
+  ``vbp`` through about 0.35 pF of gates, 170 more units with the copy, and ``vbp`` was 8.9 mV
+  and ``vbn`` 1.6 mV from final 80 ns after the change to coarse at ss_cold (``line``, extracted
+  line, nominal). Four units in each device bring them to 0.54 and 0.22 mV, and to 0.69 and 0.30
+  mV at tt and 0.73 and 0.37 mV at ff_hot, where the old mirror missed 1 mV by 7 uV.
+
 Sampler, reference and clock driver
 -----------------------------------
 
