@@ -142,6 +142,20 @@ ends of tt, ss and ff, with the trial devices added to the extracted netlist, no
   line, nominal). Four units in each device bring them to 0.54 and 0.22 mV, and to 0.69 and 0.30
   mV at tt and 0.73 and 0.37 mV at ff_hot, where the old mirror missed 1 mV by 7 uV.
 
+On the drawn line the range ratio reads 3.71 to 4.01 over the twelve ends, and the coarse line
+at most 7.83 ns, at ss, 1.71 V, -40 C (``walk``, extracted line, nominal). Under 30 mismatch
+samples the ratio's mean less and plus 3σ are 3.62 and 4.01 at tt (σ 1.7%), 3.58 and 4.04 at
+ss_cold (σ 2.0%) and 3.56 and 3.90 at ff_hot (σ 1.5%), and the coarse line's mean plus 3σ is
+8.25 ns at ss_cold. At the sf and fs crossing corners, where the two polarities part, the ratio
+reads 3.60 to 3.77 and 3.81 to 4.07 over their four supply and temperature ends.
+
+- The tracking devices cost bias current in coarse. The line and mirror draw 749 uA at tt in
+  coarse against 501 uA before (operating point, extracted line), while fine stays at 286 uA
+  against 288 uA. The long PMOS alone carries about 300 uA that only cancels NMOS current. A
+  mirror at half the current (126 PMOS diode units, about half the tracking devices) gave 3.66 to 4.04
+  over the twelve ends, but its ratio at ss_cold sat 7% above ff_hot, which left no room for
+  3σ at both, so the full-current mirror was kept.
+
 Sampler, reference and clock driver
 -----------------------------------
 
