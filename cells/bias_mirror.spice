@@ -6,8 +6,8 @@
 * long devices, because a diode of a few units mismatches by tens of percent.
 * In coarse, a starved stage waits for its input to reach the inverter's threshold, so at a fixed
 * current the coarse LSB falls about 25% from -40 to 85 C while the fine LSB stays put. The coarse
-* current therefore comes from tracking devices with their gates at the rails, which carry less
-* when the inverter is slow or hot, and the bench share of it is small.
+* current therefore comes mostly from tracking devices with their gates at the rails, which carry
+* less when the inverter is slow or hot; the bench gives under a quarter of it.
 
 * RANGE
 xrbn range_b range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives two switch gates
@@ -39,9 +39,9 @@ xsfp vbp range vbp_coarse vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=4 ad=0.58 as
 * with process, the long NMOS adds the mobility's fall with heat, and the PMOS, whose current rises
 * with heat and supply, cancels most of the supply slope. Sized on the walk's twelve supply and
 * temperature ends; a change of 2 of the 46 PMOS units moves the range ratio by about 2.5%.
-xtrack_short vbp range vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 95 uA at tt
-xtrack_long vbp range vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 nf=9 ad=1.305 as=1.305 pd=14.22 ps=14.22 $ 9 units of 0.5/2, 360 uA at tt
-xtrack_p vbp range_b vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=2 nf=46 ad=6.67 as=6.67 pd=72.68 ps=72.68 $ 46 units of 0.5/2, 300 uA at tt
+xtrack_short vbp range vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 103 uA at tt
+xtrack_long vbp range vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=2 nf=9 ad=1.305 as=1.305 pd=14.22 ps=14.22 $ 9 units of 0.5/2, 290 uA at tt
+xtrack_p vbp range_b vdd vdd sky130_fd_pr__pfet_01v8 w=23 l=2 nf=46 ad=6.67 as=6.67 pd=72.68 ps=72.68 $ 46 units of 0.5/2, 290 uA at tt
 
 * NMOS DIODE
 * The coarse units are switched at their gates, so no switch carries diode current.

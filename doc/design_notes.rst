@@ -151,7 +151,7 @@ reads 3.60 to 3.77 and 3.81 to 4.07 over their four supply and temperature ends.
 
 - The tracking devices cost bias current in coarse. The line and mirror draw 749 uA at tt in
   coarse against 501 uA before (operating point, extracted line), while fine stays at 286 uA
-  against 288 uA. The long PMOS alone carries about 300 uA that only cancels NMOS current. A
+  against 288 uA. The long PMOS alone carries 290 uA at tt that only cancels NMOS current. A
   mirror at half the current (126 PMOS diode units, about half the tracking devices) gave 3.66 to 4.04
   over the twelve ends, but its ratio at ss_cold sat 7% above ff_hot, which left no room for
   3σ at both, so the full-current mirror was kept.
