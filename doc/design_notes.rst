@@ -152,9 +152,11 @@ reads 3.60 to 3.77 and 3.81 to 4.07 over their four supply and temperature ends.
 - The tracking devices cost bias current in coarse. The line and mirror draw 749 uA at tt in
   coarse against 501 uA before (operating point, extracted line), while fine stays at 286 uA
   against 288 uA. The long PMOS alone carries 290 uA at tt that only cancels NMOS current. A
-  mirror at half the current (126 PMOS diode units, about half the tracking devices) gave 3.66 to 4.04
-  over the twelve ends, but its ratio at ss_cold sat 7% above ff_hot, which left no room for
-  3σ at both, so the full-current mirror was kept.
+  mirror at about half the current was drawn and extracted: 126 PMOS diode units, the copy
+  unchanged, tracking devices of 0.5/1 um, 4 and 22 units, and the pin's share from ``xfoutp``
+  alone. It read 3.65 to 3.84 at the tt ends, but its smaller devices spread the ratio by σ
+  2.2% at ff_hot, and the mean less 3σ was 3.42 against 3.4 (30 samples, extracted line), so
+  the full-current mirror was kept.
 
 Sampler, reference and clock driver
 -----------------------------------
