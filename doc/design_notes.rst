@@ -95,10 +95,9 @@ Delay line and bias mirror
   4.6, while the three CI corners, which pair slow with cold and fast with hot,
   hold 3.70 to 3.94. Since the drawn tap made the fine LSB mostly the
   unstarved inverter delay, the fine LSB follows temperature like logic, while
-  the coarse LSB is set by the mirrored bench current. Both crossings stay
-  listed in ``signoff/pending``. A fine mode that is again mostly starved, with
-  less tap wiring or a stronger inverter and more current, would bring the two
-  LSBs back under one current.
+  the coarse LSB is set by the mirrored bench current. Both crossings were
+  listed in ``signoff/pending`` until the coarse current tracked the stage
+  (below), and the walk rows at the supply and temperature ends now hold them.
 
 Coarse current that tracks the stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
