@@ -197,6 +197,103 @@ Sampler, reference and clock driver
   ``signoff/pending``. The held-input sampler is the fix to carry on with,
   once its reset load is brought to about 1.5 fF.
 
+The sampler now keeps the StrongARM against ``vref`` but moves its clocked
+devices from the tail to the drains: the input pair's sources sit at vss, a
+clocked foot joins each drain to its side of the latch, and the drains are
+cleared in reset. Both devices of the pair then conduct from the clock edge,
+whatever level each input holds, and each foot caps its side's current. We
+chose this over the held-input sampler because it keeps the tap load at
+1.43 fF in both phases, where every held-input variant swapped 2 fF or more
+between them, and because its thresholds lie where the search benches can
+find them. It does not meet the 3 ps budget for the odd and even means (see
+the last entry). The trials, all on the schematic with ``model`` at ss_cold
+unless named:
+
+- A held input in front of the old StrongARM (a minimum low-threshold nfet
+  switch per input, the StrongARM started one inverter later) never decided.
+  The floating gate followed the tail down by 0.6 V through its gate-source
+  capacitance, so the pair never turned on (``sampler``, ss_cold). With the
+  pair's sources at vss the held gate sees only the drain, and it decided.
+- That held input tracked a falling tap longer than a rising one. The falling
+  tap is the switch's source, so the switch's overdrive shrinks at the gate's
+  slope less the tap's, and it stays on into its subthreshold tail. The odd
+  thresholds came 21 ps after the even ones, and still 12.7 ps after them with
+  an inverter that drove the switches alone.
+- The held input also put 2.3 fF on the tap in reset and 0.3 fF once the
+  switch opened. In ``model`` each sampler's load dropped at its own search
+  clock, so the line ran up to 17 ps faster at tap 32, each bisection chased a
+  moving tap, and like samplers' offsets spread over 25 ps. In the converter,
+  where all samplers fire at once, this would not happen, but the bench could
+  not judge such a sampler. A sampler for these benches has to keep its tap
+  load the same in both phases.
+- With feet in the drains and a tail that was always on, the odd and even
+  means were 26 ps apart with a 2.5 um tail and 42 ps with 0.84 um. A common
+  tail caps the sum of both sides, so a tap far above ``vref`` still takes all
+  of it; the tail went and the sources went to vss.
+- The foot width sets how hard each side is capped. Odd less even means, in
+  ps, with feet of 1 um where the clock inverse had 0.42/0.84 um:
+
+  ============  =======  =====  ======  =================
+  Foot (um)     ss_cold  tt     ff_hot  model DNL (LSB)
+  ============  =======  =====  ======  =================
+  0.42          -7.6     +16.2  +20.2   0.10, 0.39, 0.48
+  0.6           -11.0    +11.4  +16.2   0.18, 0.26, 0.39
+  1.0           -18.4    +6.2   +11.4   0.28, 0.16, 0.27
+  2.0           -28.2                   0.42 at ss_cold
+  ============  =======  =====  ======  =================
+
+  The DNL is given at ss_cold, tt and ff_hot. The 1 um foot balances the
+  corners. A weaker cap lets the pair's square law read a rising tap early at
+  ss_cold, and a stronger one reads it late where the pair is strong.
+- Feet whose gate came from an nfet follower, about a threshold below vdd,
+  should have capped harder at ss_cold only. The samplers did not decide
+  within the search bracket at ss_cold, and at ff_hot the odd means came 36 ps
+  after the even ones.
+- As built (1 um feet, a minimum clock inverse for the clears), ``model``
+  gives odd less even means of -20.4, +5.7 and +10.6 ps and a DNL of 0.314,
+  0.153 and 0.251 LSB at ss_cold, tt and ff_hot. The split still moves by
+  about 30 ps from ss_cold to ff_hot, because the low-threshold pair at
+  ``vref`` gains far more current from ss_cold to ff_hot than the feet, whose
+  gates swing to vdd. No foot width brings all three corners within 3 ps, so
+  that budget stays missed. A cap that follows the pair's own strength over
+  the corners is what is still needed.
+- The feet and the drain clears change the sampler's clock load, and the
+  ``dnl`` and ``model`` benches' clock copies no longer follow the spine
+  within 1 ps: ``sampler_clocks`` reads ``copy_error_ps`` 1.13, 1.40 and
+  1.77 at ss_cold, tt and ff_hot (0.61 at tt before), with each copy's edge
+  1.0 to 2.3 ps faster than the spine's. The charge the clock pin draws grew
+  only from 5.2 to 6.0 fF, and a trial without the clock inverse read 1.79 ps
+  at tt, so neither the amount of load nor that inverter explains it. The
+  cause is not isolated, and the row stays in ``signoff/pending``. The
+  spine itself holds: ``line`` gives an edge of 47.1 ps and a skew of 0.7 ps
+  at ss_cold (extracted line, nominal).
+
+Figures of the sampler as built, on the schematic sampler with the extracted
+line, nominal unless a sample count is given:
+
+============================  ===========  ===========  ===========
+Figure                        ss_cold      tt           ff_hot
+============================  ===========  ===========  ===========
+``sampler.resolve_ps``        388.5        235.4        179.7
+Tap load, evaluate (fF)       1.44         1.48         1.52
+Tap load, reset (fF)          1.43         1.48         1.52
+``model`` odd less even (ps)  -20.4        +5.7         +10.6
+``model.dnl_max_lsb``         0.314        0.153        0.251
+``decisions`` errors          0            0            0
+============================  ===========  ===========  ===========
+
+``decisions`` also reads no error at -40 and 85 C with 1.71 and 1.89 V at each
+of the three corners. ``dnl`` over 3 samples at tt reads 0.25 to 0.30 LSB,
+with the offsets spread by 2.5 to 3.3 ps rms within a sample against the 3 ps
+budget. ``walk`` over 10 samples at ss_cold puts the coarse line at 8.14 ns at
+the mean + 3σ, against 8.49 ns before. The tap load in evaluation fell from
+1.9 to 1.4 fF, but the samples' mismatch draws also changed with the cell, so
+not all of that gain is the load.
+``convert`` reads no code error at ss_cold and ff_hot. The planted fault
+``tests/faults/sampler_feet_wide.patch`` widens the feet to 4 um; ``model``
+then gives 1.01 LSB at ss_cold, with odd and even means 74 ps apart, and
+0.17 and 0.13 LSB at tt and ff_hot.
+
 
 Clock driver and spine
 ----------------------

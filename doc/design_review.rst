@@ -197,11 +197,11 @@ revision.
        1.82 LSB wide (model DNL 0.86 LSB). ``dnl_fine`` runs at tt only and
        cannot see it; it gave the 0.91 LSB fine transfer error at ss_cold.
      - high
-     - None in this revision. A wider input pair meets the row but costs the
-       coarse line's margin. A sampler that holds its input at the clock edge
-       meets it in a trial, but loads each tap with 3 fF in reset, so it is
-       the fix to carry on with. Listed in ``signoff/pending`` with three
-       attempts.
+     - The input pair's sources sit at vss, and clocked feet on its drains
+       cap each side's current (design notes, Sampler). ``model`` gives a DNL
+       of 0.31, 0.15 and 0.25 LSB at ss_cold, tt and ff_hot. The odd and even
+       means are still 20 ps apart at ss_cold and 11 ps at ff_hot, against
+       the 3 ps budget.
      - ``model`` (``model_dnl`` at every corner)
    * - R9
      - The ``dnl`` bench's search bracket reaches 100 ps ahead of each tap,
