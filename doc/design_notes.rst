@@ -464,11 +464,11 @@ Benches
   about 6 ps at tt; neither alone gives half an LSB, and the cause is not
   isolated yet. The row is met with 0.09 LSB to spare.
 - The ``model`` bench later found the cause of that misfit. At ss_cold the odd
-  and even sampler thresholds are 54 ps apart (Sampler, above), so codes
-  alternate wide and narrow by 0.8 LSB.
+  and even sampler thresholds were 54 ps apart (Sampler, above), so codes
+  alternated wide and narrow by 0.8 LSB.
 - The ``dnl`` bench's search bracket reaches 100 ps ahead of each tap, which
-  holds at tt, where that bench runs. The odd thresholds sit about 102 ps ahead
-  of their taps at ss_cold. The ``model`` bench, which runs at every corner,
+  holds at tt, where that bench runs. The first StrongARM's odd thresholds sat
+  about 102 ps ahead of their taps at ss_cold. The ``model`` bench, which runs at every corner,
   searches from 250 ps ahead to 50 ps behind in nine steps (0.59 ps). Both
   decks share ``benches/taps.inc`` and set only their brackets.
 - An idle walk of the whole converter at default tolerances with 100 ps steps
