@@ -46,10 +46,6 @@ vfb_src fb_src 0 pwl(0 0
 vrange_src range_src 0 {range_level*vdd}
 vrst_src rst_src 0 pwl(0 0 4n 0 4.05n {vdd})
 
-* SOLVER
-* KLU takes about 30% less time than the default solver on the whole converter.
-.option klu
-
 .save v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7) v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14) v(xdut.q15) v(xdut.q16) v(xdut.q17) v(xdut.q18) v(xdut.q19) v(xdut.q20) v(xdut.q21) v(xdut.q22) v(xdut.q23) v(xdut.q24) v(xdut.q25) v(xdut.q26) v(xdut.q27) v(xdut.q28) v(xdut.q29) v(xdut.q30) v(xdut.q31) v(xdut.q32)
 .save v(ref) v(fb) v(xdut.sclk) v(xdut.stop) v(code0) v(code1) v(code2) v(code3) v(code4) v(over)
 .save v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.d5) v(xdut.d6) v(xdut.d7) v(xdut.d8) v(xdut.d9) v(xdut.d10) v(xdut.d11) v(xdut.d12) v(xdut.d13) v(xdut.d14) v(xdut.d15) v(xdut.d16) v(xdut.d17) v(xdut.d18) v(xdut.d19) v(xdut.d20) v(xdut.d21) v(xdut.d22) v(xdut.d23) v(xdut.d24) v(xdut.d25) v(xdut.d26) v(xdut.d27) v(xdut.d28) v(xdut.d29) v(xdut.d30) v(xdut.d31) v(xdut.d32) 
