@@ -297,9 +297,6 @@ vfb_src fb_src 0 pwl(0 0
 vrange_src range_src 0 0
 vrst_src rst_src 0 pwl(0 0 4n 0 4.05n {vdd})
 
-* SOLVER
-.option klu
-
 .control
 set num_threads=1
 set wr_singlescale
