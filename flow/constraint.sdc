@@ -15,15 +15,15 @@ set_load 0.005 [all_outputs]
 
 # SAMPLER OUTPUTS
 # Delay from the stop edge at clk to the sampler outputs, from schematic simulations with the
-# extracted line (signoff sim signoff/kerf_tdc.toml line sampler).
-#   min, ff_hot: spine 167.7 ps (line.spine_delay_ps) + clock to output on a rail input
-#     123.9 ps (sampler.clk_to_q_ps)
-#   max, ss_cold: spine 240.6 ps (line.spine_delay_ps) + resolve time on 10 mV
-#     453.7 ps (sampler.resolve_ps)
+# extracted line and the spine ladder (signoff sim signoff/kerf_tdc.toml line sampler).
+#   min, ff_hot: driver input to sampler 1, the nearest, 206.1 ps (line.spine_delay_ps) + clock to
+#     output on a rail input 121.5 ps (sampler.clk_to_q_ps)
+#   max, ss_cold: stop to sampler 32, the farthest, 319.8 ps (sampler.clock_delay_ps) + resolve
+#     time on 10 mV 388.7 ps (sampler.resolve_ps)
 # They count from the clock at the port, not from the register clock pins, because the
 # samplers fire from the same stop edge and the encoder's own tree delays only its register.
-set_input_delay -clock stop -min 0.292 [get_ports {therm[*]}]
-set_input_delay -clock stop -max 0.694 [get_ports {therm[*]}]
+set_input_delay -clock stop -min 0.327 [get_ports {therm[*]}]
+set_input_delay -clock stop -max 0.709 [get_ports {therm[*]}]
 
 # RESET
 # rst_n is asynchronous to stop. Its release must reach every register within half the
