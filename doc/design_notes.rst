@@ -283,9 +283,10 @@ Tap load, reset (fF)          1.43         1.48         1.52
 ============================  ===========  ===========  ===========
 
 ``decisions`` also reads no error at -40 and 85 C with 1.71 and 1.89 V at each
-of the three corners. ``dnl`` over 3 samples at tt reads 0.25 to 0.30 LSB,
-with the offsets spread by 2.5 to 3.3 ps rms within a sample against the 3 ps
-budget. ``walk`` over 10 samples at ss_cold puts the coarse line at 8.14 ns at
+of the three corners. ``dnl`` over 20 samples at tt reads 0.22 to 0.38 LSB.
+Within a sample the offsets spread by 2.5 to 3.6 ps rms, over the 3 ps budget
+in 7 of the 20, and the odd mean sits 2.9 to 8.2 ps after the even one.
+``energy`` reads 18.24 pJ at tt, against 17.6 pJ in the last CI run. ``walk`` over 10 samples at ss_cold puts the coarse line at 8.14 ns at
 the mean + 3σ, against 8.49 ns before. The tap load in evaluation fell from
 1.9 to 1.4 fF, but the samples' mismatch draws also changed with the cell, so
 not all of that gain is the load.
