@@ -51,75 +51,78 @@ xs31 sclk31 vss vref q31 qb31 vdd vss strongarm_ff
 xs32 sclk32 vref vss q32 qb32 vdd vss strongarm_ff
 
 * COPIES
-* One common ramp stands for the driver's stage 1 output, as in benches/taps.inc.
+* One common ramp stands for the driver's stage 1 output, as in benches/taps.inc. Each copy's
+* sampler has both inputs at vref, as a sampler has at its threshold in the dnl and model benches.
+* A copy drives its own sampler alone, while the spine sees the mean of 32, so a copy on a rail tap
+* would take that tap's clock charge instead of the mean.
 .param ramp=120p
 vcopy copy_in 0 pwl(0 {vdd} 2.1n {vdd} {2.1n+ramp} 0)
 xreference_copy vref_copy vdd vss vref
 cw_vref_copy vref_copy vss 20f
 xclock1 copy_in clk1 vdd vss sampler_clock length=25.9
-xcopy1 clk1 vdd vref_copy p1 pb1 vdd vss strongarm_ff
+xcopy1 clk1 vref_copy vref_copy p1 pb1 vdd vss strongarm_ff
 xclock2 copy_in clk2 vdd vss sampler_clock length=51.0
-xcopy2 clk2 vref_copy vdd p2 pb2 vdd vss strongarm_ff
+xcopy2 clk2 vref_copy vref_copy p2 pb2 vdd vss strongarm_ff
 xclock3 copy_in clk3 vdd vss sampler_clock length=75.2
-xcopy3 clk3 vss vref_copy p3 pb3 vdd vss strongarm_ff
+xcopy3 clk3 vref_copy vref_copy p3 pb3 vdd vss strongarm_ff
 xclock4 copy_in clk4 vdd vss sampler_clock length=98.7
-xcopy4 clk4 vref_copy vss p4 pb4 vdd vss strongarm_ff
+xcopy4 clk4 vref_copy vref_copy p4 pb4 vdd vss strongarm_ff
 xclock5 copy_in clk5 vdd vss sampler_clock length=121.3
-xcopy5 clk5 vdd vref_copy p5 pb5 vdd vss strongarm_ff
+xcopy5 clk5 vref_copy vref_copy p5 pb5 vdd vss strongarm_ff
 xclock6 copy_in clk6 vdd vss sampler_clock length=143.2
-xcopy6 clk6 vref_copy vdd p6 pb6 vdd vss strongarm_ff
+xcopy6 clk6 vref_copy vref_copy p6 pb6 vdd vss strongarm_ff
 xclock7 copy_in clk7 vdd vss sampler_clock length=164.2
-xcopy7 clk7 vss vref_copy p7 pb7 vdd vss strongarm_ff
+xcopy7 clk7 vref_copy vref_copy p7 pb7 vdd vss strongarm_ff
 xclock8 copy_in clk8 vdd vss sampler_clock length=184.4
-xcopy8 clk8 vref_copy vss p8 pb8 vdd vss strongarm_ff
+xcopy8 clk8 vref_copy vref_copy p8 pb8 vdd vss strongarm_ff
 xclock9 copy_in clk9 vdd vss sampler_clock length=203.8
-xcopy9 clk9 vdd vref_copy p9 pb9 vdd vss strongarm_ff
+xcopy9 clk9 vref_copy vref_copy p9 pb9 vdd vss strongarm_ff
 xclock10 copy_in clk10 vdd vss sampler_clock length=222.4
-xcopy10 clk10 vref_copy vdd p10 pb10 vdd vss strongarm_ff
+xcopy10 clk10 vref_copy vref_copy p10 pb10 vdd vss strongarm_ff
 xclock11 copy_in clk11 vdd vss sampler_clock length=240.2
-xcopy11 clk11 vss vref_copy p11 pb11 vdd vss strongarm_ff
+xcopy11 clk11 vref_copy vref_copy p11 pb11 vdd vss strongarm_ff
 xclock12 copy_in clk12 vdd vss sampler_clock length=257.2
-xcopy12 clk12 vref_copy vss p12 pb12 vdd vss strongarm_ff
+xcopy12 clk12 vref_copy vref_copy p12 pb12 vdd vss strongarm_ff
 xclock13 copy_in clk13 vdd vss sampler_clock length=273.4
-xcopy13 clk13 vdd vref_copy p13 pb13 vdd vss strongarm_ff
+xcopy13 clk13 vref_copy vref_copy p13 pb13 vdd vss strongarm_ff
 xclock14 copy_in clk14 vdd vss sampler_clock length=288.8
-xcopy14 clk14 vref_copy vdd p14 pb14 vdd vss strongarm_ff
+xcopy14 clk14 vref_copy vref_copy p14 pb14 vdd vss strongarm_ff
 xclock15 copy_in clk15 vdd vss sampler_clock length=303.3
-xcopy15 clk15 vss vref_copy p15 pb15 vdd vss strongarm_ff
+xcopy15 clk15 vref_copy vref_copy p15 pb15 vdd vss strongarm_ff
 xclock16 copy_in clk16 vdd vss sampler_clock length=317.1
-xcopy16 clk16 vref_copy vss p16 pb16 vdd vss strongarm_ff
+xcopy16 clk16 vref_copy vref_copy p16 pb16 vdd vss strongarm_ff
 xclock17 copy_in clk17 vdd vss sampler_clock length=330.0
-xcopy17 clk17 vdd vref_copy p17 pb17 vdd vss strongarm_ff
+xcopy17 clk17 vref_copy vref_copy p17 pb17 vdd vss strongarm_ff
 xclock18 copy_in clk18 vdd vss sampler_clock length=342.1
-xcopy18 clk18 vref_copy vdd p18 pb18 vdd vss strongarm_ff
+xcopy18 clk18 vref_copy vref_copy p18 pb18 vdd vss strongarm_ff
 xclock19 copy_in clk19 vdd vss sampler_clock length=353.5
-xcopy19 clk19 vss vref_copy p19 pb19 vdd vss strongarm_ff
+xcopy19 clk19 vref_copy vref_copy p19 pb19 vdd vss strongarm_ff
 xclock20 copy_in clk20 vdd vss sampler_clock length=364.0
-xcopy20 clk20 vref_copy vss p20 pb20 vdd vss strongarm_ff
+xcopy20 clk20 vref_copy vref_copy p20 pb20 vdd vss strongarm_ff
 xclock21 copy_in clk21 vdd vss sampler_clock length=373.7
-xcopy21 clk21 vdd vref_copy p21 pb21 vdd vss strongarm_ff
+xcopy21 clk21 vref_copy vref_copy p21 pb21 vdd vss strongarm_ff
 xclock22 copy_in clk22 vdd vss sampler_clock length=382.6
-xcopy22 clk22 vref_copy vdd p22 pb22 vdd vss strongarm_ff
+xcopy22 clk22 vref_copy vref_copy p22 pb22 vdd vss strongarm_ff
 xclock23 copy_in clk23 vdd vss sampler_clock length=390.7
-xcopy23 clk23 vss vref_copy p23 pb23 vdd vss strongarm_ff
+xcopy23 clk23 vref_copy vref_copy p23 pb23 vdd vss strongarm_ff
 xclock24 copy_in clk24 vdd vss sampler_clock length=398.0
-xcopy24 clk24 vref_copy vss p24 pb24 vdd vss strongarm_ff
+xcopy24 clk24 vref_copy vref_copy p24 pb24 vdd vss strongarm_ff
 xclock25 copy_in clk25 vdd vss sampler_clock length=404.4
-xcopy25 clk25 vdd vref_copy p25 pb25 vdd vss strongarm_ff
+xcopy25 clk25 vref_copy vref_copy p25 pb25 vdd vss strongarm_ff
 xclock26 copy_in clk26 vdd vss sampler_clock length=410.1
-xcopy26 clk26 vref_copy vdd p26 pb26 vdd vss strongarm_ff
+xcopy26 clk26 vref_copy vref_copy p26 pb26 vdd vss strongarm_ff
 xclock27 copy_in clk27 vdd vss sampler_clock length=414.9
-xcopy27 clk27 vss vref_copy p27 pb27 vdd vss strongarm_ff
+xcopy27 clk27 vref_copy vref_copy p27 pb27 vdd vss strongarm_ff
 xclock28 copy_in clk28 vdd vss sampler_clock length=419.0
-xcopy28 clk28 vref_copy vss p28 pb28 vdd vss strongarm_ff
+xcopy28 clk28 vref_copy vref_copy p28 pb28 vdd vss strongarm_ff
 xclock29 copy_in clk29 vdd vss sampler_clock length=422.2
-xcopy29 clk29 vdd vref_copy p29 pb29 vdd vss strongarm_ff
+xcopy29 clk29 vref_copy vref_copy p29 pb29 vdd vss strongarm_ff
 xclock30 copy_in clk30 vdd vss sampler_clock length=424.7
-xcopy30 clk30 vref_copy vdd p30 pb30 vdd vss strongarm_ff
+xcopy30 clk30 vref_copy vref_copy p30 pb30 vdd vss strongarm_ff
 xclock31 copy_in clk31 vdd vss sampler_clock length=426.3
-xcopy31 clk31 vss vref_copy p31 pb31 vdd vss strongarm_ff
+xcopy31 clk31 vref_copy vref_copy p31 pb31 vdd vss strongarm_ff
 xclock32 copy_in clk32 vdd vss sampler_clock length=427.1
-xcopy32 clk32 vref_copy vss p32 pb32 vdd vss strongarm_ff
+xcopy32 clk32 vref_copy vref_copy p32 pb32 vdd vss strongarm_ff
 
 .save v(clock_in) v(copy_in) v(sclk1) v(clk1) v(sclk2) v(clk2) v(sclk3) v(clk3) v(sclk4) v(clk4) v(sclk5) v(clk5) v(sclk6) v(clk6) v(sclk7) v(clk7) v(sclk8) v(clk8) v(sclk9) v(clk9) v(sclk10) v(clk10) v(sclk11) v(clk11) v(sclk12) v(clk12) v(sclk13) v(clk13) v(sclk14) v(clk14) v(sclk15) v(clk15) v(sclk16) v(clk16) v(sclk17) v(clk17) v(sclk18) v(clk18) v(sclk19) v(clk19) v(sclk20) v(clk20) v(sclk21) v(clk21) v(sclk22) v(clk22) v(sclk23) v(clk23) v(sclk24) v(clk24) v(sclk25) v(clk25) v(sclk26) v(clk26) v(sclk27) v(clk27) v(sclk28) v(clk28) v(sclk29) v(clk29) v(sclk30) v(clk30) v(sclk31) v(clk31) v(sclk32) v(clk32)
 

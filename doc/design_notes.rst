@@ -318,10 +318,14 @@ unless named:
   ``dnl`` and ``model`` benches' clock copies no longer follow the spine
   within 1 ps: ``sampler_clocks`` reads ``copy_error_ps`` 1.13, 1.40 and
   1.77 at ss_cold, tt and ff_hot (0.61 at tt before), with each copy's edge
-  1.0 to 2.3 ps faster than the spine's. The charge the clock pin draws grew
-  only from 5.2 to 6.0 fF, and a trial without the clock inverse read 1.79 ps
-  at tt, so neither the amount of load nor that inverter explains it. The
-  cause is not isolated, and the row stays in ``signoff/pending``. The
+  1.0 to 2.3 ps faster than the spine's. The errors sat at the 90% points of
+  the copies whose sampler had a tap at vss, 1.7 ps early at ff_hot. With
+  the feet, a sampler on a vss tap draws less clock charge late in the edge
+  than one on a vdd tap. The spine averages the 32 samplers, but each copy
+  drives its own sampler alone. The dnl and model benches clock a sampler
+  whose tap is at its threshold, so the copies are now compared with both
+  of their sampler's inputs at ``vref``, which gives 0.57, 0.60 and 0.63 ps
+  at tt, ff_hot and ss_cold (``sampler_clocks``, nominal). The
   spine itself holds: ``line`` gives an edge of 47.1 ps and a skew of 0.7 ps
   at ss_cold (extracted line, nominal).
 
