@@ -6,8 +6,9 @@ no simulation. Every finding below held for the plan and changed it. The last
 column names the test or run that now covers it. Rows 11 to 15 come from a
 second review of the plan, revised with the figures of the first schematic, and
 rows R1 to R7 from a review of that schematic against its own runs. Rows R8
-and R9 come from the model's runs at every corner, and R8 is not fixed in this
-revision.
+and R9 come from the model's runs at every corner. Rows 16 to 21 come from a
+review of the drawn line, the model and the encoder flow, and rows 22 to 26
+from a review of the spine and bench repairs that followed.
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +212,99 @@ revision.
      - The ``model`` bench shares the deck and searches 250 ps ahead to 50 ps
        behind; a threshold in the last step at either end still fails.
      - ``model`` at every corner
+   * - 16
+     - The sampler clock spine was one lumped 32 fF node, while the drawn pitch
+       puts the 32 samplers over about 330 um. An end-fed spine could skew the
+       first and last sampler by 3 to 11 ps and bow the INL, and no bench could
+       see it.
+     - high
+     - The spine is a metal4 RC ladder with one node a sampler
+       (``cells/clock_spine.spice``), included by every bench that clocks a
+       sampler. ``line`` prints its skew and its edge at the farthest sampler.
+     - ``line`` (``spine_skew``, ``spine_edge`` at every corner)
+   * - 17
+     - The ``dnl`` and ``model`` benches clocked each sampler from a ramp
+       fitted to the spine at tt and used it at every corner.
+     - high
+     - Each sampler's clock is a copy of the driver's last stages with the
+       spine's Elmore delay to that sampler ahead of it
+       (``benches/sampler_clock.inc``), so it follows the corner.
+     - ``sampler_clocks`` (``sampler_clock_copy``)
+   * - 18
+     - ``decisions`` hung 8 samplers on the clock driver, and ``conditioner``
+       loaded ``start`` with the old delay cell and ``sclk`` with no samplers.
+     - medium
+     - All 32 samplers hang on the spine in ``decisions``, and ``conditioner``
+       carries the real front dummy, cell 1, driver, spine and samplers.
+     - ``decisions`` (``sampler_decisions``, ``decisions_ends``),
+       ``conditioner``
+   * - 19
+     - The range ratio was a balance of process against temperature. The fine
+       LSB follows the unstarved inverter while the coarse LSB followed the
+       bench current, so ss, 1.71 V, 85 C read 2.98 and ff, 1.89 V, -40 C read
+       5.03.
+     - high
+     - In coarse, the mirror's current comes from tracking devices with their
+       gates at the rails, and a PMOS copy of the PMOS diode feeds the NMOS
+       diode. The ratio reads 3.71 to 4.01 over the twelve supply and
+       temperature ends (``walk``, nominal). The walk's mismatch rows run 30
+       samples.
+     - ``walk`` (``walk_ends_*`` with ``at``, ``walk_*`` at 30 samples)
+   * - 20
+     - Wire capacitance had no corner, although about a quarter of the tap load
+       is wire.
+     - medium
+     - A crossing run scales every extracted and estimated wire capacitance by
+       0.9 and 1.1, an assumption stated as one because the kit gives Magic no
+       interconnect corners.
+     - ``make crossings`` (``doc/crossings.rst``)
+   * - 21
+     - At ss_cold a rising tap's sampler read 0 inside a wide code after some
+       conversion histories, a reversal that the transfer bench's 16 points
+       could not find.
+     - high
+     - A dense sweep converts 34 stop delays 0.24 LSB apart over mid-scale,
+       each after a long and a short conversion, and counts reversals. The
+       whole-converter version runs outside CI.
+     - ``sweep`` (``sweep_reversals`` at every corner), ``make sweep-
+       converter``
+   * - 22
+     - The ``conditioner`` bench's output register drove ``q1`` to ``q5``, the
+       nets of samplers 1 to 5, so two outputs fought on ``q2`` and ``q4``.
+     - medium
+     - The register outputs have their own nets.
+     - ``conditioner`` at every corner and at ff, 1.89 V, -40 C (``make
+       crossings``)
+   * - 23
+     - ``sampler`` clocked its samplers through the old lumped 32 fF, so
+       ``resolve_ps`` and ``clk_to_q_ps`` were judged on a spine the chip does
+       not have.
+     - medium
+     - The bench carries the spine ladder with its 32 samplers, those under
+       test at the far end, each timed at its own clock node.
+     - ``sampler`` (``sampler_resolve``)
+   * - 24
+     - The encoder's input delays came from a spine delay of 167.7 and 240.6
+       ps, about 55 ps optimistic after the ladder, and the README and
+       datasheet showed old figures.
+     - medium
+     - The input delays come again from ``line`` and ``sampler`` (0.327 and
+       0.709 ns), the flow was rerun, and the documents were measured again.
+     - ``flow``, README, datasheet
+   * - 25
+     - The sampler's odd and even split at ss_cold is a direction effect: an
+       NMOS pair sees a rising input about 50 ps sooner than a falling one,
+       whatever its slope, and ``model_dnl`` read 0.86 LSB.
+     - high
+     - The input pair's sources sit at vss and clocked feet on its drains cap
+       each side's current. ``model_dnl`` reads 0.31, 0.15 and 0.25 LSB at
+       ss_cold, tt and ff_hot. The odd and even means are still 20 ps apart at
+       ss_cold against the 3 ps budget, listed in ``signoff/pending``.
+     - ``model`` (``model_dnl``), planted fault ``sampler_feet_wide``
+   * - 26
+     - The rows to come would take CI past 30 minutes, while the transfer
+       benches cost about 8 core-minutes a corner.
+     - medium
+     - KLU in the whole-converter harness, ``walk``, ``dnl`` and ``sweep``, the
+       same points and samples. CI prints each bench's core-minutes.
+     - ``.ci/run`` log, README
