@@ -5,7 +5,7 @@ We run each block's shortest bench once, outside CI, at the corners that cross t
 specification's ranges: slow and hot, fast and cold, fast and hot at low supply, the
 skewed processes, and typical transistors with the passives at either end. The walk runs
 without mismatch here. Every figure below is from the schematic samplers and conditioner,
-with the line as the models configuration simulates it, from ``make crossings`` on revision 772135c.
+with the line as the models configuration simulates it, from ``make crossings`` on revision 42f87f9.
 
 This file is written by ``scripts/crossings.py`` from the runs' own tables.
 
@@ -19,17 +19,33 @@ ss_hot (ss, 1.71 V, 85 C, R and C high)
      - Limit
      - Value
      - Status
+   * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 3.4, at most 4.6
+     - 3.7513
+     - met on the schematic
+   * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 35, at most 70 ps
+     - 59.837
+     - met on the schematic
+   * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at most 8.5 ns
+     - 7.6536
+     - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 394.58
+     - 351.77
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
      - 0
      - met on the schematic
+   * - Sampler decisions on rail and 10 mV taps at both supply and temperature ends of each corner
+     - at most 0
+     - 0
+     - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - -0.1401
+     - -0.1394
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
@@ -37,15 +53,15 @@ ss_hot (ss, 1.71 V, 85 C, R and C high)
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
-     - 59.839
+     - 59.837
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 2.9757
-     - missed on the schematic
+     - 3.7513
+     - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 6.0723
+     - 7.4826
      - met on the schematic
 
 ff_cold (ff, 1.89 V, -40 C, R and C low)
@@ -58,17 +74,33 @@ ff_cold (ff, 1.89 V, -40 C, R and C low)
      - Limit
      - Value
      - Status
+   * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 3.4, at most 4.6
+     - 3.7478
+     - met on the schematic
+   * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 35, at most 70 ps
+     - 36.201
+     - met on the schematic
+   * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at most 8.5 ns
+     - 5.6993
+     - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 177.64
+     - 169.72
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
      - 0
      - met on the schematic
+   * - Sampler decisions on rail and 10 mV taps at both supply and temperature ends of each corner
+     - at most 0
+     - 0
+     - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - 0.2462
+     - 0.2468
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
@@ -76,15 +108,15 @@ ff_cold (ff, 1.89 V, -40 C, R and C low)
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
-     - 36.192
+     - 36.201
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 5.0296
-     - missed on the schematic
+     - 3.8598
+     - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 6.2367
+     - 4.6616
      - met on the schematic
 
 ff_hot_low (ff, 1.71 V, 85 C, R and C low)
@@ -97,33 +129,49 @@ ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - Limit
      - Value
      - Status
+   * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 3.4, at most 4.6
+     - 3.7478
+     - met on the schematic
+   * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 35, at most 70 ps
+     - 36.201
+     - met on the schematic
+   * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at most 8.5 ns
+     - 5.6993
+     - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 215.32
+     - 207.59
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
      - 0
      - met on the schematic
+   * - Sampler decisions on rail and 10 mV taps at both supply and temperature ends of each corner
+     - at most 0
+     - 0
+     - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - 0.3716
+     - 0.3714
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.15114
+     - 0.15142
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
-     - 43.488
+     - 43.535
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.6789
+     - 3.7709
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.4818
+     - 5.4687
      - met on the schematic
 
 sf (sf, 1.80 V, 27 C)
@@ -136,33 +184,49 @@ sf (sf, 1.80 V, 27 C)
      - Limit
      - Value
      - Status
+   * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 3.4, at most 4.6
+     - 3.6049
+     - met on the schematic
+   * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 35, at most 70 ps
+     - 43.712
+     - met on the schematic
+   * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at most 8.5 ns
+     - 6.6916
+     - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 238.08
+     - 229.29
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
      - 0
      - met on the schematic
+   * - Sampler decisions on rail and 10 mV taps at both supply and temperature ends of each corner
+     - at most 0
+     - 0
+     - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - 0.1584
+     - 0.1578
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.024561
+     - 0.025084
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
-     - 47.554
+     - 47.596
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.9803
+     - 3.6344
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 6.5014
+     - 5.7982
      - met on the schematic
 
 fs (fs, 1.80 V, 27 C)
@@ -175,17 +239,33 @@ fs (fs, 1.80 V, 27 C)
      - Limit
      - Value
      - Status
+   * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 3.4, at most 4.6
+     - 3.8051
+     - met on the schematic
+   * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 35, at most 70 ps
+     - 41.26
+     - met on the schematic
+   * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at most 8.5 ns
+     - 6.5749
+     - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 297.21
+     - 263.52
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
      - 0
      - met on the schematic
+   * - Sampler decisions on rail and 10 mV taps at both supply and temperature ends of each corner
+     - at most 0
+     - 0
+     - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - 0.295
+     - 0.2993
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
@@ -193,15 +273,15 @@ fs (fs, 1.80 V, 27 C)
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
-     - 46.151
+     - 46.122
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.4653
+     - 4.0498
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.4392
+     - 6.1976
      - met on the schematic
 
 tt_rc_high (tt, 1.80 V, 27 C, R and C high)
@@ -214,33 +294,49 @@ tt_rc_high (tt, 1.80 V, 27 C, R and C high)
      - Limit
      - Value
      - Status
+   * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 3.4, at most 4.6
+     - 3.7168
+     - met on the schematic
+   * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 35, at most 70 ps
+     - 42.145
+     - met on the schematic
+   * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at most 8.5 ns
+     - 6.5064
+     - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 245.82
+     - 235.53
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
      - 0
      - met on the schematic
+   * - Sampler decisions on rail and 10 mV taps at both supply and temperature ends of each corner
+     - at most 0
+     - 0
+     - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - 0.1925
+     - 0.1916
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.0662
+     - 0.066166
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
-     - 46.549
+     - 46.529
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.7026
+     - 3.834
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.8917
+     - 5.9297
      - met on the schematic
 
 tt_rc_low (tt, 1.80 V, 27 C, R and C low)
@@ -253,33 +349,49 @@ tt_rc_low (tt, 1.80 V, 27 C, R and C low)
      - Limit
      - Value
      - Status
+   * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 3.4, at most 4.6
+     - 3.7198
+     - met on the schematic
+   * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at least 35, at most 70 ps
+     - 42.144
+     - met on the schematic
+   * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
+     - at most 8.5 ns
+     - 6.5083
+     - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
-     - 247.83
+     - 234.87
      - met on the schematic
    * - Sampler decisions on rail and 10 mV taps, each after a decision the other way
      - at most 0
      - 0
      - met on the schematic
+   * - Sampler decisions on rail and 10 mV taps at both supply and temperature ends of each corner
+     - at most 0
+     - 0
+     - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - 0.1925
+     - 0.1916
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
-     - 0.0662
+     - 0.066166
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
-     - 46.545
+     - 46.529
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.7029
+     - 3.8321
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.8919
+     - 5.9287
      - met on the schematic
 
 Wire capacitance (tt, 1.80 V, 27 C)
@@ -302,31 +414,31 @@ the nominal design.
      - Wire C × 1.10
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
-     - 45.007 (met)
-     - 46.549 (met)
-     - 48.079 (met)
+     - 45 (met)
+     - 46.529 (met)
+     - 48.052 (met)
    * - Coarse LSB of the line and mirror, nominal, against the 231 ps budget
      - at most 231 ps
-     - 166.59 (met)
-     - 172.35 (met)
-     - 178.23 (met)
+     - 172.46 (met)
+     - 178.39 (met)
+     - 184.21 (met)
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.7014 (met)
-     - 3.7026 (met)
-     - 3.707 (met)
+     - 3.8323 (met)
+     - 3.834 (met)
+     - 3.8334 (met)
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.7022 (met)
-     - 5.892 (met)
-     - 6.0802 (met)
+     - 5.7378 (met)
+     - 5.9294 (met)
+     - 6.1229 (met)
    * - Spread of the 32 sampler clocks along the spine
      - at most 4 ps
-     - 0.7 (met)
-     - 0.7 (met)
      - 0.8 (met)
+     - 0.8 (met)
+     - 0.9 (met)
    * - Slowest 10-90% sampler clock edge on the spine
      - at most 60 ps
-     - 44.8 (met)
-     - 45.1 (met)
-     - 45.5 (met)
+     - 43.6 (met)
+     - 43.9 (met)
+     - 44.3 (met)
