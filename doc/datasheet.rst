@@ -5,8 +5,10 @@ kerf-tdc is a 5-bit flash time-to-digital converter for SKY130 1.8 V core
 devices. It measures the time from a rising edge of ``ref`` to a rising edge
 of ``fb`` and is meant as the phase detector of a low-power all-digital PLL.
 The ``range`` pin selects a fine LSB of 38 to 60 ps or a coarse LSB of about
-four times that, without trim, because both LSBs come from one ratioed bias
-mirror built of the same unit transistor as the line.
+four times that, without trim. Both settings come from one ratioed bias mirror
+built of the same unit transistor as the line. In coarse mode its current is
+set by tracking devices whose gates sit at the rails, so the coarse LSB
+follows the stage it starves and the ratio holds over supply and temperature.
 
 ::
 
@@ -25,8 +27,9 @@ mirror built of the same unit transistor as the line.
                          register clock  +-----------------+<-- rst_n
 
 A rising ``ref`` sends an edge down the current-starved line, one LSB a tap.
-The rising ``fb`` fires the 32 samplers, which compare each tap with
-``vref`` (vdd/2) and hold their decisions. The encoder filters bubbles with a
+The rising ``fb`` fires the 32 samplers through a clock driver and a metal4
+spine, and each compares its tap with ``vref`` (vdd/2) and holds its
+decision. The encoder filters bubbles with a
 majority of three, counts the ones and registers the result on the next rising
 ``fb``.
 
@@ -37,7 +40,8 @@ Each figure below names its bench. Unless stated otherwise it comes from the
 ``signoff run signoff/kerf_tdc.toml`` of ``.ci/run`` at this revision, with the
 line and bias mirror simulated from their drawn layout (Magic extraction,
 fingers merged by ``make extract``) and every other block as schematic with
-estimated wire loads. Figures marked *model* come from ``kerf/model.py`` fed by
+estimated wire loads. That run is the CI run of revision 2557cdf, which ended
+``SIGNOFF PASS``. Figures marked *model* come from ``kerf/model.py`` fed by
 block simulations of the same run. Minimum and maximum are taken over the
 corners below, and typical is tt. Where a row has mismatch samples, σ is given
 for the samples named.
@@ -146,63 +150,63 @@ Electrical characteristics
      - ``line.lsb_fine_ps``
      - 38.0
      - 46.5
-     - 59.6
-     - 0.65 to 0.98% (``walk``)
+     - 59.5
+     - 0.51 to 0.77% (``walk``)
      - ps
    * - Coarse LSB
      - ``line.lsb_coarse_ps``
-     - 149.6
-     - 172.4
-     - 228.0
-     - 2.5 to 2.9% (``walk``)
+     - 142.5
+     - 178.4
+     - 227.4
+     - 1.6 to 2.0% (``walk``)
      - ps
    * - Range ratio, coarse to fine
      - ``line.range_ratio``
-     - 3.70
-     - 3.70
-     - 3.94
-     - 2.6 to 2.9% (``walk``)
+     - 3.75
+     - 3.83
+     - 3.83
+     - 1.5 to 2.0% (``walk``)
      - 
    * - Fine full scale, 31 LSB
      - ``line.full_scale_ns``
      - 1.18
      - 1.44
-     - 1.85
+     - 1.84
      - 
      - ns
    * - Coarse line, 34 stages, samplers evaluating
      - ``line.coarse_line_ns``
-     - 5.14
-     - 5.91
-     - 7.88
-     - 2.4 to 2.8% (``walk``)
+     - 4.75
+     - 5.94
+     - 7.70
+     - 1.4 to 2.0% (``walk``)
      - ns
    * - Code offset, fine
      - ``transfer_fine.code_offset_lsb``
-     - 3.48
-     - 3.66
-     - 3.86
+     - 4.37
+     - 4.53
+     - 4.54
      - 
      - LSB
    * - Code offset, coarse
      - ``transfer_coarse.code_offset_lsb``
-     - 0.21
-     - 0.70
-     - 0.74
+     - 0.45
+     - 0.79
+     - 1.16
      - 
      - LSB
    * - Largest transfer error, fine, 16 points
      - ``transfer_fine.max_error_lsb``
-     - 0.49
-     - 0.49
-     - 0.91
+     - 0.48
+     - 0.66
+     - 0.66
      - 
      - LSB
    * - Largest transfer error, coarse, 16 points
      - ``transfer_coarse.max_error_lsb``
      - 0.47
-     - 0.53
-     - 0.53
+     - 0.47
+     - 0.71
      - 
      - LSB
    * - Code reversals, both ranges
@@ -214,79 +218,79 @@ Electrical characteristics
      - 
    * - Fine DNL, tap delays and sampler offsets on transistors, tt
      - ``dnl.dnl_max_lsb``
-     - 0.19
-     - 0.31 (mean)
-     - 0.44
-     - 0.063 over 20 samples
+     - 0.20
+     - 0.28 (mean)
+     - 0.37
+     - 0.042 over 20 samples
      - LSB
    * - Fine DNL, model
      - ``model.dnl_max_lsb``
-     - 0.044
-     - 0.155
-     - 0.862
+     - 0.15
+     - 0.15
+     - 0.30
      - 
      - LSB
    * - Fine INL, model, end-point
      - ``model.inl_max_lsb``
-     - 0.035
-     - 0.135
-     - 0.879
+     - 0.15
+     - 0.15
+     - 0.31
      - 
      - LSB
    * - Model LSB against the whole converter
      - ``model.lsb_error_pct``
      - 0.02
      - 0.02
-     - 0.21
+     - 0.30
      - 
      - %
    * - Energy per fine conversion, 50 MHz, tt
      - ``energy.energy_pj``
      - 
-     - 17.6
+     - 18.0
      - 
      - 
      - pJ
    * - Jitter at tap 32, estimate
      - ``jitter.jitter_lsb_rms``
-     - 0.0098
+     - 0.0097
      - 0.0102
      - 0.0133
      - 
      - LSB rms
    * - Sampler resolve time, 10 mV
      - ``sampler.resolve_ps``
-     - 185
-     - 252
-     - 454
+     - 179
+     - 235
+     - 389
      - 
      - ps
    * - Sampler clock to output, rail input
      - ``sampler.clk_to_q_ps``
-     - 124
-     - 153
-     - 197
+     - 122
+     - 148
+     - 192
      - 
      - ps
    * - Sampler input capacitance, evaluating / reset
      - ``sampler.input_cap_eval_ff``, ``input_cap_reset_ff``
-     - 1.79 / 1.45
-     - 1.91 / 1.47
-     - 1.98 / 1.49
+     - 1.44 / 1.43
+     - 1.48 / 1.48
+     - 1.53 / 1.52
      - 
      - fF
    * - Spine delay, driver input to sampler clock
      - ``line.spine_delay_ps``
-     - 168
-     - 196
-     - 241
+     - 206
+     - 243
+     - 298
      - 
      - ps
    * - Bias error 80 ns after a range change, ``vbn`` / ``vbp``
      - ``line.vbn_settle_mv``, ``vbp_settle_mv``
-     - 0.37 / 0.55
-     - 0.37 / 0.83
-     - 0.84 / 1.01
+     - 0.22 / 0.54
+     - 0.30 / 0.69
+     - 0.37 / 0.73
      - 
      - mV
    * - ``ibias`` pin voltage
@@ -302,27 +306,40 @@ Notes on the table:
 - The line and mirror rows come from the extracted layout, the sampler rows
   from the sampler's schematic, and the whole-converter rows (``transfer_*``,
   ``energy``) from the extracted line with every other block as schematic.
-- The σ column is taken over the 10 fixed-seed mismatch samples of the
+- The σ column is taken over the 30 fixed-seed mismatch samples of the
   ``walk`` bench at each corner, and gives the least and greatest of the
   three corners. The ``dnl`` row runs 20 samples at tt only.
 - The model rows are nominal, with no mismatch. The model takes its tap
   delays and sampler offsets from the ``model`` bench's own block runs at each
-  corner.
-- The fine DNL on the model misses the design's 0.5 LSB at ss_cold (0.862).
-  There the samplers of rising taps fire 54 ps earlier against their taps
-  than those of falling taps, so fine codes alternate wide and narrow. The
-  same effect gives the 0.91 LSB transfer error at ss_cold.
-- At ff_hot, ``vbp`` is still 1.007 mV from its final value 80 ns after a
-  range change, just over the 1 mV aimed at.
+  corner, with each sampler clocked by a copy of the driver and spine at its
+  own place along the spine.
+- The sampler's odd and even threshold means (rising and falling taps) are
+  18.9 and 24.7 ps ahead of their taps at tt, 47.8 and 26.8 ps at ss_cold and
+  12.2 and 22.7 ps at ff_hot (``model``), so fine codes still alternate a
+  little wide and narrow. The model's DNL stays within 0.30 LSB.
+
+Supply and temperature
+----------------------
+
+The ``walk`` bench runs the line and mirror, with the samplers as their tap
+loads, at 1.71 and 1.89 V and at -40 and 85 C for each process corner
+(nominal). Over those twelve ends the fine LSB is 36.2 to 59.8 ps, the range
+ratio 3.72 to 4.01 and the coarse line at most 7.65 ns. The ``decisions`` bench
+finds every sampler decision right at the same twelve ends, and the dense
+sweep (``sweep``) converts 34 fine stop delays 0.24 LSB apart over codes 12 to
+21, each after a long and a short conversion, with no reversal at any corner.
 
 Energy and jitter
 -----------------
 
-The energy of one fine conversion at 50 MHz is 17.6 pJ at tt (``energy``, six
+The energy of one fine conversion at 50 MHz is 18.0 pJ at tt (``energy``, six
 conversions after two settling cycles, all supply current and the 20 uA bias
-counted at vdd), or 0.88 mW. About 7 pJ of it is the bias mirror's standing
+counted at vdd), or 0.90 mW. About 7 pJ of it is the bias mirror's standing
 current: the pin's 20 uA and the 181 uA that the front mirror draws from it in
-fine mode at tt (the design currents of ``cells/bias_mirror.spice``).
+fine mode at tt (the design currents of ``cells/bias_mirror.spice``). In coarse
+mode the tracking devices raise the line and mirror's standing current to
+about 750 uA at tt, against 286 uA in fine mode (operating point, extracted
+line, design notes); no row holds the coarse mode's power.
 
 ngspice's devices make no noise in a transient, so the jitter is an estimate
 from ``.noise`` (``jitter``): each stage's white current noise is integrated
@@ -335,12 +352,13 @@ Layout of the line
 ------------------
 
 The delay line and its bias mirror are drawn as one array of identical
-0.5/0.15 um unit transistors, 16,354 um² in all (``layout/tdc_line.py``,
+0.5/0.15 um unit transistors, 18,694 um² in all (``layout/tdc_line.py``,
 ``make layout``). The 34 delay cells are identical slices at one pitch, the
-mirror's diodes and replica sit in one common-centroid group with dummies, and
-the taps leave on one side at one pitch. ``signoff run signoff/tdc_line.toml``
-passes DRC, LVS and its planted layout fault on it, and gives a fine LSB of
-46.6, 59.4 and 38.0 ps at tt, ss_cold and ff_hot on the extracted line alone.
+mirror's diodes, copies and tracking devices sit in common-centroid groups
+with dummies, and the taps leave on one side at one pitch. ``signoff run
+signoff/tdc_line.toml`` passes DRC, LVS and its planted layout fault on it, and
+gives a fine LSB of 46.5, 59.3 and 38.0 ps at tt, ss_cold and ff_hot on the
+extracted line alone.
 
 .. image:: plots/tdc_line_layout.png
 
@@ -361,11 +379,12 @@ The ``flow`` bench takes the encoder through the kit's stock OpenROAD flow for
 sky130_fd_sc_hd to a routed layout, timed at the kit's slow (ss, 1.60 V,
 -40 C) and fast (ff, 1.95 V, 100 C) libraries with a 5% derate and the clock
 tree propagated. The kit has no library at 1.71 V or 1.89 V, so these are the
-nearest views outside the specified range. The sampler outputs arrive 0.292 ns
-after the stop edge at the earliest (``line.spine_delay_ps`` plus
-``sampler.clk_to_q_ps`` at ff_hot) and 0.694 ns at the latest
-(``line.spine_delay_ps`` plus ``sampler.resolve_ps`` at ss_cold), and these are
-the input delays of ``flow/constraint.sdc``.
+nearest views outside the specified range. The sampler outputs arrive 0.327 ns
+after the stop edge at the earliest (``line.spine_delay_ps`` to the nearest
+sampler plus ``sampler.clk_to_q_ps`` at ff_hot) and 0.709 ns at the latest
+(``sampler.clock_delay_ps`` to the farthest sampler plus
+``sampler.resolve_ps`` at ss_cold), and these are the input delays of
+``flow/constraint.sdc``.
 
 .. list-table::
    :header-rows: 1
@@ -377,9 +396,9 @@ the input delays of ``flow/constraint.sdc``.
    * - Standard cells (without fill and taps)
      - 138
    * - Setup slack, worst of both libraries
-     - 5.31 ns
+     - 5.30 ns
    * - Hold slack, worst of both libraries
-     - 0.33 ns
+     - 0.37 ns
    * - Detailed-route violations
      - 0
 
@@ -400,7 +419,7 @@ benches (whole converter, extracted line). The ideal line of each corner is
 .. image:: plots/transfer_coarse.png
 
 The fine LSB and the range ratio at each corner, from ``line`` (nominal) and
-from the 10 mismatch samples of ``walk``, both on the extracted line:
+from the 30 mismatch samples of ``walk``, both on the extracted line:
 
 .. image:: plots/lsb_corners.png
 
@@ -416,22 +435,15 @@ DNL and INL by code from the model at the three corners, from each corner's
 Limits of this revision
 -----------------------
 
-The rows that this revision misses are listed in ``signoff/pending`` with
-their causes:
+Every row of ``signoff/kerf_tdc.toml`` and ``signoff/tdc_line.toml`` is met,
+and both end ``SIGNOFF PASS``. Design targets missed with no row to hold them:
 
-- Fine DNL on the model at ss_cold, 0.862 LSB against 0.5 (above). Three
-  attempts on the sampler are recorded in ``doc/design_notes.rst``. A wider
-  input pair meets the row but slows the coarse line past 8.5 ns at the
-  mean + 3σ. A sampler that holds its input at the clock edge meets it too in
-  a trial, but loads each tap with 3 fF in reset.
-- Because of it, the planted sampler fault aimed at that row cannot be judged
-  by signoff, although it raises the model's DNL to 1.01, 0.92 and 0.61 LSB at
-  the three corners.
-- At the crossing corners of ``make crossings`` (``doc/crossings.rst``), the
-  range ratio is 2.98 at ss, 1.71 V, 85 C and 5.03 at ff, 1.89 V, -40 C, and
-  four 10 mV sampler decisions fail at ff, 1.89 V, -40 C.
-
-Design targets missed with no row to hold them are the sampler's odd and
-even threshold means (1.1 to 5.3 ps apart over 20 samples at tt against 3 ps),
-the spine's edge at a sampler (65 ps at tt and 77 ps at ss_cold against 60 ps)
-and the energy budget (17.6 pJ against 16 pJ; the limit of 20 pJ is met).
+- The sampler's odd and even threshold means are 21.0 ps apart at ss_cold,
+  5.8 ps at tt and 10.5 ps at ff_hot against 3 ps (``model``, nominal). The clocked feet
+  that cap each side's current balance the split over the corners but cannot
+  follow the input pair's strength from ss_cold to ff_hot. It is listed in
+  ``signoff/pending``.
+- The energy at tt is 18.0 pJ against the 16 pJ budget (the limit of 20 pJ is
+  met).
+- The coarse mode draws about 750 uA in the line and mirror at tt, because
+  the long PMOS tracking devices cancel part of the NMOS current.

@@ -200,9 +200,9 @@ from a review of the spine and bench repairs that followed.
      - high
      - The input pair's sources sit at vss, and clocked feet on its drains
        cap each side's current (design notes, Sampler). ``model`` gives a DNL
-       of 0.31, 0.15 and 0.25 LSB at ss_cold, tt and ff_hot. The odd and even
-       means are still 20 ps apart at ss_cold and 11 ps at ff_hot, against
-       the 3 ps budget.
+       of 0.30, 0.15 and 0.25 LSB at ss_cold, tt and ff_hot (CI run). The odd
+       and even means are still 21 ps apart at ss_cold and 10.5 ps at ff_hot,
+       against the 3 ps budget, listed in ``signoff/pending``.
      - ``model`` (``model_dnl`` at every corner)
    * - R9
      - The ``dnl`` bench's search bracket reaches 100 ps ahead of each tap,
@@ -246,8 +246,8 @@ from a review of the spine and bench repairs that followed.
      - high
      - In coarse, the mirror's current comes from tracking devices with their
        gates at the rails, and a PMOS copy of the PMOS diode feeds the NMOS
-       diode. The ratio reads 3.71 to 4.01 over the twelve supply and
-       temperature ends (``walk``, nominal). The walk's mismatch rows run 30
+       diode. The ratio reads 3.72 to 4.01 over the twelve supply and
+       temperature ends (``walk``, nominal, CI run). The walk's mismatch rows run 30
        samples.
      - ``walk`` (``walk_ends_*`` with ``at``, ``walk_*`` at 30 samples)
    * - 20
@@ -297,8 +297,8 @@ from a review of the spine and bench repairs that followed.
        whatever its slope, and ``model_dnl`` read 0.86 LSB.
      - high
      - The input pair's sources sit at vss and clocked feet on its drains cap
-       each side's current. ``model_dnl`` reads 0.31, 0.15 and 0.25 LSB at
-       ss_cold, tt and ff_hot. The odd and even means are still 20 ps apart at
+       each side's current. ``model_dnl`` reads 0.30, 0.15 and 0.25 LSB at
+       ss_cold, tt and ff_hot. The odd and even means are still 21 ps apart at
        ss_cold against the 3 ps budget, listed in ``signoff/pending``.
      - ``model`` (``model_dnl``), planted fault ``sampler_feet_wide``
    * - 26

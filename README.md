@@ -7,7 +7,8 @@ StrongARM sense-amplifier flip-flops on the taps, and a bubble-correcting
 encoder registers the thermometer as a 5-bit code one `fb` period later. A
 ratioed bias mirror starves the line at one of two currents, so the `range` pin
 switches the LSB between fine (35 to 70 ps) and coarse (four times fine)
-without trim. The line and its mirror are drawn as one unit array, and every
+without trim. In coarse mode the mirror's current comes from devices that track
+the stage it starves, so the ratio holds over supply and temperature. The line and its mirror are drawn as one unit array, and every
 bench simulates them extracted. The datasheet, with the electrical
 characteristics, timing and plots, is `doc/datasheet.rst`.
 
@@ -43,114 +44,129 @@ characteristics, timing and plots, is `doc/datasheet.rst`.
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
-this revision. The line and its bias mirror are simulated from their drawn
+revision 2557cdf, which ended with `SIGNOFF PASS` for both `kerf_tdc` and
+`tdc_line`. The line and its bias mirror are simulated from their drawn
 layout, extracted by Magic with each device's fingers merged (`make extract`).
-The samplers, reference, conditioner, clock driver and encoder are schematic,
-with estimated wire loads in `cells/tdc.spice`. signoff labels these rows
-"schematic" because those blocks are; only `tdc_line.lsb_fine` in
+The samplers, reference, conditioner, clock driver, spine ladder and encoder
+are schematic, with estimated wire loads in `cells/tdc.spice`. signoff labels
+these rows "schematic" because those blocks are; only `tdc_line.lsb_fine` in
 `signoff/tdc_line.toml` runs with nothing but the extracted line. The limit
 column holds the specification's limit or, for the rows marked project, the
 design's own. Rows with samples give the range over fixed-seed mismatch samples
 at the corner named, or the mean − 3σ and mean + 3σ where the row is held there.
-The encoder's rows are judged once and stand in the tt column.
+Rows at the ends give the range over the four supply and temperature ends
+(1.71 and 1.89 V, -40 and 85 C) of each corner's process. The encoder's rows
+are judged once and stand in the tt column.
 
 | Row | Bench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| lsb_fine | `line.lsb_fine_ps` | 35 to 70 ps | 46.5 | 59.6 | 38.0 |
-| lsb_fine (`tdc_line`, extracted line alone) | `line.lsb_fine_ps` | 35 to 70 ps | 46.6 | 59.4 | 38.0 |
-| range_ratio | `line.range_ratio` | 3.4 to 4.6 | 3.70 | 3.83 | 3.94 |
+| lsb_fine | `line.lsb_fine_ps` | 35 to 70 ps | 46.5 | 59.5 | 38.0 |
+| lsb_fine (`tdc_line`, extracted line alone) | `line.lsb_fine_ps` | 35 to 70 ps | 46.5 | 59.3 | 38.0 |
+| range_ratio | `line.range_ratio` | 3.4 to 4.6 | 3.83 | 3.82 | 3.75 |
 | full_scale_lsb | `line.full_scale_lsb` | at least 31 | 31 | 31 | 31 |
-| full_scale_ns | `line.full_scale_ns` | at least 1.05 ns | 1.44 | 1.85 | 1.18 |
-| coarse_line (project) | `line.coarse_line_ns` | at most 8.5 ns | 5.91 | 7.88 | 5.14 |
-| walk_lsb_fine (project), ± 3σ of 10 samples | `walk.lsb_fine_ps` | 35 to 70 ps | 45.5 to 47.6 | 58.3 to 60.7 | 36.9 to 39.1 |
-| walk_range_ratio (project), ± 3σ of 10 samples | `walk.range_ratio` | 3.4 to 4.6 | 3.41 to 3.98 | 3.50 to 4.16 | 3.60 to 4.25 |
-| walk_coarse_line (project), + 3σ of 10 samples | `walk.coarse_line_ns` | at most 8.5 ns | 6.32 | 8.49 | 5.50 |
+| full_scale_ns | `line.full_scale_ns` | at least 1.05 ns | 1.44 | 1.84 | 1.18 |
+| coarse_line (project) | `line.coarse_line_ns` | at most 8.5 ns | 5.94 | 7.70 | 4.75 |
+| spine_skew (project) | `line.spine_skew_ps` | at most 4 ps | 0.8 | 0.7 | 0.9 |
+| spine_edge (project) | `line.spine_edge_ps` | at most 60 ps | 43.9 | 47.1 | 41.6 |
+| walk_lsb_fine (project), ± 3σ of 30 samples | `walk.lsb_fine_ps` | 35 to 70 ps | 45.6 to 47.4 | 58.4 to 60.2 | 37.1 to 38.9 |
+| walk_range_ratio (project), ± 3σ of 30 samples | `walk.range_ratio` | 3.4 to 4.6 | 3.62 to 4.01 | 3.58 to 4.04 | 3.57 to 3.90 |
+| walk_coarse_line (project), + 3σ of 30 samples | `walk.coarse_line_ns` | at most 8.5 ns | 6.21 | 8.07 | 4.93 |
+| walk_ends_range_ratio (project), four ends | `walk.range_ratio` | 3.4 to 4.6 | 3.72 to 3.86 | 3.75 to 3.95 | 3.75 to 4.01 |
+| walk_ends_lsb_fine (project), four ends | `walk.lsb_fine_ps` | 35 to 70 ps | 42.1 to 51.0 | 49.0 to 59.8 | 36.2 to 43.5 |
+| walk_ends_coarse_line (project), four ends | `walk.coarse_line_ns` | at most 8.5 ns | 5.35 to 6.51 | 6.37 to 7.65 | 4.66 to 5.85 |
 | function_typical, function_corners | `convert.code_errors` | 0 | 0 | 0 | 0 |
 | function_mismatch (project), 4 samples | `convert.code_errors` | 0 | 0 in each | | |
-| transfer_fine_error | `transfer_fine.max_error_lsb` | at most 1 LSB | 0.49 | 0.91 | 0.55 |
+| transfer_fine_error | `transfer_fine.max_error_lsb` | at most 1 LSB | 0.66 | 0.48 | 0.50 |
 | transfer_fine_monotonic | `transfer_fine.reversals` | 0 | 0 | 0 | 0 |
-| code_offset_fine (reported) | `transfer_fine.code_offset_lsb` | none | 3.66 | 3.48 | 3.86 |
-| transfer_coarse_error | `transfer_coarse.max_error_lsb` | at most 1 LSB | 0.53 | 0.47 | 0.47 |
+| code_offset_fine (reported) | `transfer_fine.code_offset_lsb` | none | 4.53 | 4.37 | 4.54 |
+| transfer_coarse_error | `transfer_coarse.max_error_lsb` | at most 1 LSB | 0.47 | 0.47 | 0.71 |
 | transfer_coarse_monotonic | `transfer_coarse.reversals` | 0 | 0 | 0 | 0 |
-| code_offset_coarse (reported) | `transfer_coarse.code_offset_lsb` | none | 0.70 | 0.21 | 0.74 |
-| energy | `energy.energy_pj` | at most 20 pJ, tt | 17.6 | | |
-| dnl_fine, 20 samples | `dnl.dnl_max_lsb` | at most 0.5 LSB, tt | 0.19 to 0.44 | | |
+| code_offset_coarse (reported) | `transfer_coarse.code_offset_lsb` | none | 0.79 | 0.45 | 1.16 |
+| sweep_reversals (project) | `sweep.reversals` | 0 | 0 | 0 | 0 |
+| energy | `energy.energy_pj` | at most 20 pJ, tt | 18.0 | | |
+| dnl_fine, 20 samples | `dnl.dnl_max_lsb` | at most 0.5 LSB, tt | 0.20 to 0.37 | | |
 | jitter (stretch, estimate) | `jitter.jitter_lsb_rms` | at most 0.2 LSB | 0.010 | 0.010 | 0.013 |
-| sampler_resolve (project) | `sampler.resolve_ps` | at most 500 ps | 252 | 454 | 185 |
+| sampler_resolve (project) | `sampler.resolve_ps` | at most 500 ps | 235 | 389 | 179 |
 | sampler_decisions (project) | `decisions.decision_errors` | 0 | 0 | 0 | 0 |
-| conditioner_match (project) | `conditioner.delay_mismatch_ps` | -5 to 5 ps | -0.51 | 0.38 | -0.94 |
-| conditioner_pins (project) | `conditioner.pin_cap_mismatch_pct` | at most 5% | 0.07 | 0.15 | 0.04 |
-| model_agreement (model) | `model.lsb_error_pct` | at most 5% | 0.02 | 0.21 | 0.06 |
-| inl_model (stretch, model) | `model.inl_max_lsb` | at most 1 LSB | 0.13 | 0.88 | 0.04 |
-| model_dnl (project, model) | `model.dnl_max_lsb` | at most 0.5 LSB | 0.15 | **0.86, missed** | 0.04 |
+| decisions_ends (project), four ends | `decisions.decision_errors` | 0 | 0 | 0 | 0 |
+| sampler_clock_copy (project) | `sampler_clocks.copy_error_ps` | at most 1 ps | 0.57 | 0.63 | 0.60 |
+| conditioner_match (project) | `conditioner.delay_mismatch_ps` | -5 to 5 ps | 0.19 | -0.43 | 0.39 |
+| conditioner_pins (project) | `conditioner.pin_cap_mismatch_pct` | at most 5% | 0.07 | 0.16 | 0.04 |
+| model_agreement (model) | `model.lsb_error_pct` | at most 5% | 0.02 | 0.30 | 0.16 |
+| inl_model (stretch, model) | `model.inl_max_lsb` | at most 1 LSB | 0.15 | 0.31 | 0.27 |
+| model_dnl (project, model) | `model.dnl_max_lsb` | at most 0.5 LSB | 0.15 | 0.30 | 0.25 |
 | encoder_bench | `rtl.failures` | 0 | 0 | | |
 | encoder_reset | `rtl.reset_unknowns` | 0 | 0 | | |
-| encoder_setup_slack | `flow.setup_slack_ns` | at least 0 | 5.31 | | |
-| encoder_hold_slack | `flow.hold_slack_ns` | at least 0 | 0.33 | | |
+| encoder_setup_slack | `flow.setup_slack_ns` | at least 0 | 5.30 | | |
+| encoder_hold_slack | `flow.hold_slack_ns` | at least 0 | 0.37 | | |
 | encoder_routing | `flow.route_violations` | 0 | 0 | | |
 
 `signoff/tdc_line.toml` also passes DRC (KLayout's deck and Magic's), LVS and
-its planted layout fault, and ends with `SIGNOFF PASS`. Its line is 16,354 um²
+its planted layout fault. Its line and mirror take 18,694 um²
 (`doc/plots/tdc_line_layout.png`).
 
-The 16 transfer points visit both parities and phases across the whole code.
-Their error is quantization alone where `floor_misfit_lsb` is 0, as in fine
-mode at tt and coarse mode at ss_cold and ff_hot. In fine mode at ss_cold no
-single offset explains the codes by 0.50 LSB, which brings that error to
-0.91 LSB. The model bench shows why: at ss_cold the samplers of rising taps
-fire 54 ps earlier against their taps than those of falling taps, so fine codes
-alternate wide and narrow, and the model's DNL reads 0.86 LSB against the
-design's 0.5. Three attempts on the sampler are in `doc/design_notes.rst`; the
-row stays in `signoff/pending`.
+In coarse mode the mirror's current comes from tracking devices whose gates sit
+at the rails, so the coarse LSB follows the stage it starves over process,
+supply and temperature, and the range ratio stays between 3.72 and 4.01 at the
+twelve supply and temperature ends of the three process corners. The tracking
+devices cost current in coarse mode only: the line and mirror draw about
+750 uA at tt in coarse against 286 uA in fine (design notes, operating point).
+
+The sampler's input pair has its sources at vss and a clocked foot on each
+drain that caps that side's current, so a rising tap no longer reads much
+earlier than a falling one, and the model's DNL is met at every corner. The
+odd and even threshold means are still 21.0 ps apart at ss_cold, 5.8 ps at tt
+and 10.5 ps at ff_hot (`model`), against the plan's 3 ps. No row holds that
+budget, and it stands in `signoff/pending` with its cause. The dense sweep
+(`sweep`) converts 34 fine stop delays 0.24 LSB apart over codes 12 to 21, each
+after a long and after a short conversion, and reads no reversal at any
+corner.
 
 The model rows run the model on tap delays and sampler offsets that the
 `model` bench simulates at each corner (extracted line, nominal), and compare
 its mean fine LSB with an idle walk of the whole converter. The encoder rows
 come from the `rtl` bench in Icarus and from the `flow` bench, the kit's stock
 OpenROAD flow timed at the slow and fast libraries with a 5% derate
-(`doc/datasheet.rst`, Encoder). The jitter
-figure is an estimate from `.noise`, because ngspice's devices are silent in a
-transient. It adds each stage's white current noise over its own switching
-window, and takes all noise slower than the walk, flicker included, as common to
-the whole line, which overstates it.
+(`doc/datasheet.rst`, Encoder). The jitter figure is an estimate from `.noise`,
+because ngspice's devices are silent in a transient. It adds each stage's white
+current noise over its own switching window, and takes all noise slower than
+the walk, flicker included, as common to the whole line, which overstates it.
 
-The crossing runs of `make crossings` (`doc/crossings.rst`) miss three rows: the
-walk's range ratio at ss, 1.71 V, 85 C (2.98) and at ff, 1.89 V, -40 C (5.03),
-and four 10 mV sampler decisions at ff, 1.89 V, -40 C. They stand in
-`signoff/pending` with their causes, as does the planted sampler fault on the
-model's DNL row, which signoff cannot judge while that row misses at ss_cold
-(under the fault the model reads 1.01, 0.92 and 0.61 LSB at tt, ss_cold and
-ff_hot). The other three planted faults (the coarse diode count, the tap labels
-and the encoder's bubble filter) are caught.
+The crossing runs of `make crossings` (`doc/crossings.rst`) meet every row of
+the blocks' shortest benches at the seven crossing corners and with the wire
+capacitance scaled by 0.9 and 1.1. Every planted fault is caught: the coarse
+diode count (`range_ratio` 2.88 to 2.93), the sampler's wide feet (`model_dnl`
+0.98 LSB at ss_cold), the tap labels (LVS) and the encoder's bubble filter (`rtl`).
 
-The whole of `.ci/run` took 18 min 42 s on this 8-core machine and 109.1
+The whole of `.ci/run` took 28 min 0 s on this 8-core machine and 148.7
 minutes of CPU (its own `times` count of every finished child), from a clean
-clone of revision 4311673 with an empty HOME, and ended with `SIGNOFF OPEN` for
-`kerf_tdc` and `SIGNOFF PASS` for `tdc_line`. The commit after it changes
-documentation only. Each bench's share, printed by `.ci/run` from the run
-folders (`scripts/cpu_table.py`, the wall time of each single-threaded run,
-summed):
+clone of revision 2557cdf with an empty HOME. The commits after it change
+documentation and plots only. Each bench's share, printed by `.ci/run` from
+the run folders (`scripts/cpu_table.py`, the wall time of each single-threaded
+run, summed):
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| convert (3 corners and 4 samples) | 7 | 20.9 |
-| transfer_fine | 3 | 19.5 |
-| transfer_coarse | 3 | 18.9 |
-| dnl (20 samples) | 20 | 18.2 |
-| walk (10 samples at 3 corners) | 30 | 7.0 |
-| model | 3 | 5.6 |
-| model under the planted sampler fault | 3 | 5.3 |
-| sampler | 3 | 3.3 |
-| energy | 1 | 3.0 |
+| dnl (20 samples) | 20 | 24.4 |
+| walk (30 samples at 3 corners, and the four ends of each) | 102 | 22.3 |
+| sweep | 3 | 19.3 |
+| transfer_fine | 3 | 14.6 |
+| transfer_coarse | 3 | 13.6 |
+| convert (3 corners and 4 samples) | 7 | 11.9 |
+| decisions (3 corners, and the four ends of each) | 15 | 8.4 |
+| model under the planted sampler fault | 3 | 7.3 |
+| model | 3 | 6.5 |
+| conditioner | 3 | 4.5 |
+| sampler | 3 | 3.7 |
+| sampler_clocks | 3 | 2.2 |
+| energy | 1 | 1.8 |
+| line in `tdc_line.toml` | 3 | 1.7 |
+| line under the planted coarse-unit fault | 3 | 1.6 |
 | flow (OpenROAD, one core) | 1 | 1.5 |
-| line in `tdc_line.toml` | 3 | 1.1 |
-| line | 3 | 1.0 |
-| line under the planted coarse-unit fault | 3 | 1.0 |
-| conditioner | 3 | 0.3 |
-| decisions | 3 | 0.2 |
+| line | 3 | 1.4 |
 | rtl, and rtl under the planted encoder fault | 2 | 0.2 |
 | jitter (`.noise`) | 3 | 0.0 |
-| all runs | 94 | 107.1 |
+| all runs | 184 | 146.7 |
 
 ## Use
 
@@ -204,6 +220,6 @@ is served, so none was substituted; matplotlib draws the plots.
 | `scripts/` | device and delay tables, encoder netlist, CPU table, crossing table, datasheet plots |
 | `flow/` | the encoder's stock OpenROAD flow: settings, constraints and the script of the `flow` bench |
 | `signoff/` | sign-off configurations (`kerf_tdc.toml`, kind models; `tdc_line.toml`, kind analog), locked limits and the pending list |
-| `crossings/` | the crossing corners, kept out of `signoff/` so that CI does not run them |
+| `crossings/` | the crossing corners and the whole-converter sweep, kept out of `signoff/` so that CI does not run them |
 | `tests/` | pytest tests and their cases, planted faults |
 | `doc/` | datasheet, design review, design notes, crossing runs and plots |
