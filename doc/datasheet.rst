@@ -329,6 +329,11 @@ finds every sampler decision right at the same twelve ends, and the dense
 sweep (``sweep``) converts 34 fine stop delays 0.24 LSB apart over codes 12 to
 21, each after a long and a short conversion, with no reversal at any corner.
 
+Outside CI, on the same revision, ``convert`` reads every conversion right at
+all twelve ends, and ``transfer_fine`` at the eight ends of ss and ff reads a
+largest error of 0.47 to 0.66 LSB with no reversal (``signoff sim`` with
+``--at``, extracted line, nominal).
+
 Energy and jitter
 -----------------
 
