@@ -600,9 +600,13 @@ Benches
 - ``make sweep-converter`` runs the same schedule on the whole converter
   (``benches/sweep_converter.sp``, through ``benches/harness.inc``, the
   conditioner and the encoder, codes read from the registered outputs). At
-  ss_cold it reads codes 13 to 21 with no reversal, no point whose two
+  ss_cold it read codes 13 to 21 with no reversal, no point whose two
   histories differ, and every short and long conversion right (extracted line,
-  nominal, 27.5 minutes of one core). Its stop path is 590 ps from ``fb_src``
+  nominal, 27.5 minutes of one core), with the tailed sampler and the bench
+  current's coarse mirror. On revision 2557cdf, with the footed sampler and
+  the tracking mirror, it reads codes 12 to 20, again with no reversal, no
+  history difference and no wrong history conversion (28.2 minutes of one
+  core). Its stop path is 590 ps from ``fb_src``
   to sampler 16 against 390 ps from ``stop_src`` in ``sweep``, because the
   conditioner comes in between.
 - ``transfer_fine`` and ``transfer_coarse`` took 9.1, 7.4, 6.8 and 6.6
