@@ -63,9 +63,21 @@ def transfer_errors(delays, codes, lsb):
     residual = codes - delays / lsb
     offset = float(np.mean(residual))
     error = float(np.max(np.abs(residual - offset)))
-    order = np.argsort(delays, kind="stable")
-    reversals = int(np.count_nonzero(np.diff(codes[order]) < 0))
-    return offset, error, reversals
+    return offset, error, code_reversals(delays, codes)
+
+
+def code_reversals(delays, codes):
+    """Codes lower than the one before, over every point sorted by stop delay.
+
+    Points at one delay are taken in rising code, so that two histories at the same delay
+    count only where a neighbour shows the step going back.
+    """
+    delays = _vector(delays, "stop delays", 2)
+    codes = _vector(codes, "codes", 2)
+    if delays.shape != codes.shape:
+        raise ValueError("one code for each stop delay")
+    order = np.lexsort((codes, delays))
+    return int(np.count_nonzero(np.diff(codes[order]) < 0))
 
 
 def floor_misfit(delays, codes, lsb):

@@ -7,6 +7,7 @@ import numpy as np
 
 from .convert import read_code
 from .encoder import TAPS, encode
+from .linearity import code_reversals
 from .waveform import WaveformError, crossings, first_crossing, print_figures, read_wrdata, run_folder
 
 POINTS = 34
@@ -127,20 +128,6 @@ def measure(table, half, converter=False):
     return lsb, points, history_errors
 
 
-def reversals(delays, codes):
-    """Codes lower than the one before, over every point sorted by stop delay.
-
-    Points at one delay are taken in rising code, so that two histories at the same delay
-    count only where a neighbour shows the step going back.
-    """
-    delays = np.asarray(delays, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if delays.ndim != 1 or delays.shape != codes.shape or delays.size < 2:
-        raise ValueError("one code for each stop delay, two or more")
-    order = np.lexsort((codes, delays))
-    return int(np.count_nonzero(np.diff(codes[order]) < 0))
-
-
 def summarize(lsb, points):
     delays = np.array([p[0] for p in points])
     gaps = np.diff(np.sort(delays)) / lsb
@@ -160,7 +147,7 @@ def summarize(lsb, points):
         "highest_code": codes[-1],
         "codes_read": len(codes),
         "history_differences": sum(int(p[1] != p[2]) for p in points),
-        "reversals": reversals(all_delays, all_codes),
+        "reversals": code_reversals(all_delays, all_codes),
     }
 
 

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from kerf import sweep_post
-from kerf.sweep_post import PERIODS, POINTS, SCHEDULE, measure, reversals, source_edges, summarize
+from kerf.linearity import code_reversals
+from kerf.sweep_post import PERIODS, POINTS, SCHEDULE, measure, source_edges, summarize
 from kerf.waveform import WaveformError
 
 VDD = 1.8
@@ -113,17 +114,17 @@ def test_a_walk_lsb_twice_too_large_fails_the_step():
 
 
 def test_reversals_in_both_orders():
-    assert reversals([1.0, 2.0], [15, 14]) == 1
-    assert reversals([1.0, 2.0], [14, 15]) == 0
-    assert reversals([2.0, 1.0], [15, 14]) == 0
-    assert reversals([2.0, 1.0], [14, 15]) == 1
+    assert code_reversals([1.0, 2.0], [15, 14]) == 1
+    assert code_reversals([1.0, 2.0], [14, 15]) == 0
+    assert code_reversals([2.0, 1.0], [15, 14]) == 0
+    assert code_reversals([2.0, 1.0], [14, 15]) == 1
 
 
 def test_two_histories_at_one_delay_count_only_against_neighbours():
-    assert reversals([1.0, 1.0], [15, 14]) == 0
-    assert reversals([1.0, 1.0], [14, 15]) == 0
-    assert reversals([0.5, 1.0, 1.0, 1.5], [15, 14, 15, 15]) == 1
-    assert reversals([0.5, 1.0, 1.0, 1.5], [15, 15, 14, 15]) == 1
+    assert code_reversals([1.0, 1.0], [15, 14]) == 0
+    assert code_reversals([1.0, 1.0], [14, 15]) == 0
+    assert code_reversals([0.5, 1.0, 1.0, 1.5], [15, 14, 15, 15]) == 1
+    assert code_reversals([0.5, 1.0, 1.0, 1.5], [15, 15, 14, 15]) == 1
 
 
 def test_a_short_history_that_reads_taps_is_an_error():
