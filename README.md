@@ -141,7 +141,10 @@ diode count (`range_ratio` 2.88 to 2.93), the sampler's wide feet (`model_dnl`
 The whole of `.ci/run` took 28 min 0 s on this 8-core machine and 148.7
 minutes of CPU (its own `times` count of every finished child), from a clean
 clone of revision 2557cdf with an empty HOME. The commits after it change
-documentation and plots only. Each bench's share, printed by `.ci/run` from
+documentation and plots, and move the sweep's reversal count into
+`kerf/linearity.py`, where the transfer posts share it. That move was checked
+with pytest and by rerunning the `sweep` and `transfer_*` post scripts on the
+CI run's folders, which print the same figures; `.ci/run` was not rerun. Each bench's share, printed by `.ci/run` from
 the run folders (`scripts/cpu_table.py`, the wall time of each single-threaded
 run, summed):
 
