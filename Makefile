@@ -1,5 +1,6 @@
 SIGNOFF_CONFIG := signoff/kerf_tdc.toml
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN_CONFIGS := $(filter-out $(SIGNOFF_CONFIG),$(SIGNOFF_CONFIGS))
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low sf fs tt_rc_high tt_rc_low
 WIRE_SCALES := 0.90 1.00 1.10
 CROSSING_JOBS ?= 4
@@ -60,8 +61,16 @@ sweep-converter: setup netlist extract
 	signoff sim crossings/kerf_tdc.toml sweep_converter --corner ss_cold --out build/sweep_converter
 
 # Every configuration runs, and the first failure is reported after all have run.
+# The drawn blocks' configurations are short, so they run one after the other on one core beside
+# the converter's, and their reports follow it. Every configuration runs whatever fails.
 signoff: setup netlist extract
-	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; \
+	( status=0; for config in $(DRAWN_CONFIGS); do \
+	    signoff run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	  done; exit $$status ) & drawn=$$!; \
+	status=0; signoff run $(SIGNOFF_CONFIG) || status=1; \
+	wait $$drawn || status=1; \
+	cat $(patsubst signoff/%.toml,build/logs/%.log,$(DRAWN_CONFIGS)); exit $$status
 
 # The blocks' shortest benches at the crossing corners, and line and walk with every wire
 # capacitance scaled, outside CI (doc/crossings.rst)
