@@ -9,7 +9,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup tools tables netlist layout extract rtl-test pytest convert sweep sweep-converter check signoff crossings plots pending clean
+.PHONY: setup tools tables netlist layout layout-plot extract extract-line extract-array rtl-test pytest convert sweep sweep-converter check signoff crossings plots pending clean
 
 setup: tools $(VENV)/.installed
 
@@ -31,11 +31,26 @@ netlist: build/netlist/tdc_encoder.spice
 
 layout: $(VENV)/.installed
 	$(PYTHON) layout/tdc_line.py
+	$(PYTHON) layout/strongarm_ff.py
+	$(PYTHON) layout/sampler_array.py
 
-# Magic's netlist of the drawn line, then its fingers merged into the netlist that is simulated
-extract: layout
+# Magic's netlists of the drawn line, slice and array, then their fingers merged into the
+# netlists that are simulated. The spine's resistor bodies are joined to the spine.
+extract: extract-line extract-array
+
+extract-line: layout
 	signoff extract signoff/tdc_line.toml tdc_line -D extracted= --to build/magic
 	$(PYTHON) layout/merge_fingers.py build/magic/tdc_line.spice build/extracted/tdc_line_nf.spice
+
+extract-array: layout
+	signoff extract signoff/sampler_array.toml strongarm_ff sampler_array -D extracted= --to build/magic
+	$(PYTHON) layout/merge_fingers.py build/magic/strongarm_ff.spice build/extracted/strongarm_ff_nf.spice
+	$(PYTHON) layout/merge_fingers.py build/magic/sampler_array.spice build/extracted/sampler_array_merged.spice
+	$(PYTHON) layout/resistor_bodies.py build/extracted/sampler_array_merged.spice build/extracted/sampler_array_nf.spice
+
+# The line and the array together, drawn small
+layout-plot: layout
+	$(PYTHON) layout/sampler_array.py --png
 
 build/netlist/tdc_encoder.spice: rtl/tdc_encoder.sv scripts/encoder_netlist.sh scripts/encoder_cdl.tcl
 	sh scripts/encoder_netlist.sh

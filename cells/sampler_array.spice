@@ -1,9 +1,56 @@
 .subckt sampler_array d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 stop q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 vdd vss
 
-* CLOCK
-* The driver feeds the metal4 spine at its end beside sampler 1.
-xclock stop sclk vdd vss clock_driver
-xspine sclk sclk1 sclk2 sclk3 sclk4 sclk5 sclk6 sclk7 sclk8 sclk9 sclk10 sclk11 sclk12 sclk13 sclk14 sclk15 sclk16 sclk17 sclk18 sclk19 sclk20 sclk21 sclk22 sclk23 sclk24 sclk25 sclk26 sclk27 sclk28 sclk29 sclk30 sclk31 sclk32 clock_spine
+* CLOCK DRIVER
+* Tapered inverters for the drawn clock load, 6.5 fF of gate and 4.4 fF of wire a sampler and
+* 1.4 fF a spine segment. Stages 3 and 4 are 32 fingers each, drawn at the driver's end of the
+* array. The converter's schematic benches keep cells/clock_driver.spice, sized for their
+* estimated loads.
+xstage1n clock_stage1 stop vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ about 3 fF on the conditioner's stop node
+xstage1p clock_stage1 stop vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ about 3 fF on the conditioner's stop node
+xstage2n clock_stage2 clock_stage1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ fanout 9 from the fixed first stage
+xstage2p clock_stage2 clock_stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ fanout 9 from the fixed first stage
+xstage3n clock_stage3 clock_stage2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=32 ad=5.8 as=6.1625 pd=49.28 ps=52.36 $ fanout 6.7
+xstage3p clock_stage3 clock_stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=32 ad=11.6 as=12.325 pd=89.28 ps=94.86 $ fanout 6.7
+xstage4n sclk clock_stage3 vss vss sky130_fd_pr__nfet_01v8 w=136 l=0.15 nf=32 ad=19.72 as=20.9525 pd=145.28 ps=154.36 $ 45 ps edge at sampler 32 at tt, extracted
+xstage4p sclk clock_stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=272 l=0.15 nf=32 ad=39.44 as=41.905 pd=281.28 ps=298.86 $ 45 ps edge at sampler 32 at tt, extracted
+
+* SPINE
+* Metal4, 2 um wide, fed by the driver at the end beside sampler 1, one segment a slice. Each
+* segment is drawn as the kit's metal4 resistor, so its resistance follows the corner and
+* temperature; its capacitance comes from the extraction. The resistor marker stops 0.4 um short
+* of each drop, where Magic needs plain metal4 for the terminal, so a segment is 9.4 um long.
+rspine1 sclk sclk1 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine2 sclk1 sclk2 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine3 sclk2 sclk3 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine4 sclk3 sclk4 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine5 sclk4 sclk5 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine6 sclk5 sclk6 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine7 sclk6 sclk7 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine8 sclk7 sclk8 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine9 sclk8 sclk9 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine10 sclk9 sclk10 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine11 sclk10 sclk11 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine12 sclk11 sclk12 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine13 sclk12 sclk13 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine14 sclk13 sclk14 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine15 sclk14 sclk15 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine16 sclk15 sclk16 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine17 sclk16 sclk17 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine18 sclk17 sclk18 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine19 sclk18 sclk19 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine20 sclk19 sclk20 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine21 sclk20 sclk21 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine22 sclk21 sclk22 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine23 sclk22 sclk23 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine24 sclk23 sclk24 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine25 sclk24 sclk25 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine26 sclk25 sclk26 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine27 sclk26 sclk27 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine28 sclk27 sclk28 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine29 sclk28 sclk29 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine30 sclk29 sclk30 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine31 sclk30 sclk31 sky130_fd_pr__res_generic_m4 w=2 l=9.4
+rspine32 sclk31 sclk32 sky130_fd_pr__res_generic_m4 w=2 l=9.4
 
 * REFERENCE
 xreference vref vdd vss vref

@@ -52,3 +52,16 @@ def test_truncated_netlist_fails():
     lines = CASE.read_text().splitlines()[:1]
     with pytest.raises(merge_fingers.MergeError):
         merge_fingers.merge(lines)
+
+
+def test_resistors_and_capacitors_of_the_array_are_kept():
+    text = (ROOT / "tests" / "cases" / "array_fingers.spice").read_text()
+    lines, fingers, count = merge_fingers.merge(text.splitlines())
+    assert (fingers, count) == (2, 1)
+    for kept in (
+        "R2 sclk net_24_2_n14_25_m2 sky130_fd_pr__res_generic_m4 w=2 l=9.4",
+        "X3 vdd vref vss sky130_fd_pr__res_high_po_0p35 l=49.2",
+        "X4 vref vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30",
+        "Rfloat0 net_14_65_n15_m4 0 1e15",
+    ):
+        assert kept in lines
