@@ -77,11 +77,12 @@ sweep-converter: setup netlist extract
 
 # Every configuration runs, and the first failure is reported after all have run.
 # The drawn blocks' configurations are short, so they run one after the other on one core beside
-# the converter's, and their reports follow it. Every configuration runs whatever fails.
+# the converter's, at a lower priority so that they take the cores it leaves idle, and their
+# reports follow it. Every configuration runs whatever fails.
 signoff: setup netlist extract
 	@mkdir -p build/logs; \
 	( status=0; for config in $(DRAWN_CONFIGS); do \
-	    signoff run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	    nice -n 10 signoff run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 || status=1; \
 	  done; exit $$status ) & drawn=$$!; \
 	status=0; signoff run $(SIGNOFF_CONFIG) || status=1; \
 	wait $$drawn || status=1; \

@@ -10,8 +10,8 @@ xclockbarp clock_bar clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 * at vref only later, so a falling tap was read from an earlier instant than a rising one.
 * Low-threshold devices, because a standard nfet passes only about 6 uA/um with its gate at vref
 * at ss_cold.
-xinputp drain_p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 nf=2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 1.4 fF on the tap in both phases
-xinputn drain_n inn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 nf=2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 1.4 fF on the tap in both phases
+xinputp drain_p inp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 1.4 fF on the tap in both phases
+xinputn drain_n inn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 1.4 fF on the tap in both phases
 
 * DRAIN CLEAR
 * A pair device whose tap rests at vss cannot empty its own drain, so both drains are cleared in

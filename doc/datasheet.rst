@@ -367,6 +367,39 @@ extracted line alone.
 
 .. image:: plots/tdc_line_layout.png
 
+Layout of the sampler array
+---------------------------
+
+The 32 samplers, their clock driver and spine and the ``vref`` divider with
+its decoupling are drawn as one block under the line, in the line's x
+coordinates (``layout/sampler_array.py``). Each sampler is one slice of 10.2
+by 15.6 um (``layout/strongarm_ff.py``), drawn once and repeated in one
+orientation, with its centre under its tap, so every tap wire is the same
+short run of metal 2 and metal 3. Odd and even samplers differ only in the
+metal 3 jog that takes the tap to the positive or the negative input. A dummy
+slice stands at each end. The input pair is drawn as two 0.55 um fingers a
+device in A B B A order, and the latch halves as mirror images about the
+slice centre.
+
+The clock driver sits beside sampler 1 and feeds a metal 4 spine, 2 um wide
+and 331 um long, drawn as 32 kit metal resistors so that its extraction
+carries the spine's resistance. The ``vref`` track runs on metal 4 beside the
+spine with a vss shield between them, and the divider and its two MIM
+capacitors stand beyond the last dummy. The block takes 16,931 um².
+
+``signoff run signoff/sampler_array.toml`` passes DRC, LVS and extraction for
+the slice and the array, and LVS catches its planted layout fault. On the
+extracted array the spine's first-to-last skew is 1.2, 1.1 and 1.4 ps and the
+edge at the last sampler 45.4, 47.7 and 43.6 ps at tt, ss_cold and ff_hot
+(``line`` bench, extracted line and array, nominal), against 4 and 60 ps. The array's own row still misses: 1, 0 and 4 of its eight 10 mV
+decisions read wrong at tt, ss_cold and ff_hot (extracted, nominal). The
+figures of this datasheet come from the converter with the samplers, driver,
+spine and ``vref`` as schematics with estimated wires, because on the
+extracted array the slice still misses the coarse line, resolve and DNL rows
+at ss_cold and the energy row at tt (``signoff/pending``).
+
+.. image:: plots/core_layout.png
+
 Encoder
 -------
 

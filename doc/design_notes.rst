@@ -487,6 +487,401 @@ Layout of the line and mirror
   inverters' gate bars to their source side and the source lines 0.42 um off
   the input lines cut the tap wiring from 6.2 to 5.4 fF.
 
+Drawn sampler array
+-------------------
+
+The sampler is drawn as one slice of the line's 10.2 um pitch
+(``layout/strongarm_ff.py``), 15.6 um tall, vdd along its bottom edge and vss
+along its top edge. From the vdd edge up, it holds the SR latch PMOS and the
+clock inverse PMOS, the core PMOS row, a 1.5 um gap with the latch's two cross
+lines, the core NMOS row, the input pair with the q and qb clears and keepers
+either side of it, the drain lines, and the drain clears with the clock
+inverse NMOS under the vss rail. The inn side is the mirror image of the inp
+side, apart from the SR latch's cross lines and the clock inverse. It passes
+DRC, LVS and extraction alone, and three abutting slices pass the kit's DRC.
+
+Floorplan of the core, one side (the inn side is its mirror image):
+
+- The core PMOS row holds the source precharge, the output precharge and the
+  latch PMOS on one diffusion, with the output buffer PMOS beside it. The core
+  NMOS row above the gap holds the latch NMOS, the foot and the output buffer
+  NMOS.
+- Each latch half is drawn as one inverter. Its PMOS and NMOS share one gate
+  finger across the well edge and one drain strap of li, so the outputs
+  carry 1.8 and 1.7 fF of wiring (extracted), against about 6 fF in the
+  previous floorplan. The foot shares its clock finger with the source
+  precharge, and the source node runs straight down its own strap.
+- The clock reaches the precharge gates on one met1 line under the core PMOS
+  row, and the feet through their shared fingers. Clock and clock inverse
+  reach the drain clears and the clock inverse NMOS on met2 trunks at the
+  slice's sides, so no clock wire runs beside an output or a drain. The clock
+  wiring on the spine is 4.4 fF a slice, against 8.4 fF before.
+- The q and qb trunks run up the slice's sides between the SR PMOS at the
+  bottom and the clears and keepers at the top. q leaves on its trunk at the
+  bottom edge, and a dead end of qb mirrors it.
+
+Matching as drawn:
+
+- The input pair is split into two 0.55 um fingers a device, which LVS merges
+  into the schematic's single 1.1 um device, and drawn as A B B A on one
+  diffusion with shared sources,
+  centred on the slice. Both devices then share one centroid in x and y. A
+  gradient that would otherwise put the same offset into every slice, and so
+  split the odd taps from the even ones, cancels. The inp fingers are gated
+  from a bar above the diffusion and the inn fingers from its mirror image
+  below. The taps carry 0.94 and 0.92 fF of wiring.
+- The cross-coupled pairs stay single minimum fingers, because
+  nfet_01v8_lvt has no model below 0.42 um and so cannot be split. They are
+  drawn as mirror images about the slice centre. The two cross lines cannot
+  be mirror images, and a dead-end stub of source_p makes up the difference
+  in their couplings (failures below).
+
+Failures on the way, each on the extracted slice with the ``sampler`` bench
+at tt unless named:
+
+- The rail taps first ran to the slice's sides, where the n-tap had no well
+  around it at the array's ends (diff/tap.10). The taps stop 0.2 um short of
+  each side and the rails, implants and well still run edge to edge.
+- The inp gate bar was crossed by the source and drain straps and the inn bar
+  by none, so the taps carried 0.99 and 0.77 fF of wiring. The straps now
+  cross both bars.
+- In the first floorplan, the first extraction read an offset of 46.7 mV and two wrong 10 mV
+  decisions. The clock inverse ran up a single trunk 0.43 um beside the out_n
+  trunk and coupled 0.93 fF into out_n against 0.50 fF into out_p. It was
+  redrawn as a mirrored pair of trunks either side of the clock trunk, and a dead pad
+  mirrors the clock pin.
+- An offset of -9.8 mV stayed. Averaging every coupling with its mirror image
+  in the extracted netlist brought it to +0.2 mV, while balancing the nodes'
+  totals alone gave -13.7 mV. Averaging groups of couplings showed that those
+  of q, qb, set and reset into the latch nodes gave about -14 mV. The q exit
+  ran down beside out_n and source_n, and the output buffers' gate line ran
+  beside the q cross line only. A dead-end stub of qb was added to mirror the
+  q exit, and the buffer gates were fed from the cross lines under the PMOS
+  rows. The offset then read +3.3 mV and every 10 mV decision was right.
+- Moving the output trunks one track further from the clock inverse trunks
+  cut each output's wiring by 0.2 fF, but left the outputs' couplings to the
+  clock and to its inverse unequal in opposite senses. The two swing at
+  different instants, so they did not cancel, and the offset read -19.8 mV.
+  The trunks were left where they were.
+- The first floorplan was too slow. Each latch output carried about 6 fF of
+  wiring, 1.9 fF of it to the clock and its inverse, because the latch spanned
+  10 um from the PMOS rows at the vdd edge to the NMOS latch. The slice also
+  put 8.4 fF of clock wiring on the spine, against the 6.5 fF of gate that the
+  driver was sized for. ``resolve_ps`` read 586 ps against 238 ps for the
+  schematic, and 490 ps with the outputs' clock couplings taken out of the
+  netlist. At ss_cold none of the four 10 mV decisions of ``sampler`` had
+  flipped 620 ps after the clock. The slice was redrawn with each latch half
+  as one inverter beside its foot (the floorplan above).
+- The redrawn slice's first extraction put 1.6 fF of wiring on each output,
+  but every 10 mV decision came out the same way whatever the tap, an offset
+  of -32 mV. Averaging every coupling with its mirror image gave 0 mV, and
+  averaging the clock couplings alone gave -13 mV. The two cross lines take
+  different tracks in the gap, so each sees the clock and the sources
+  differently. out_n's lower track ran past the top ends of the precharge
+  clock fingers (0.22 fF of clock against 0.16 fF on out_p), and out_p's
+  upper track ran under the whole source_p link. Ending the lower track at
+  the out_n strap changed little. Raising the gap 0.3 um above the PMOS row
+  gave -23 mV. A stub of source_n over the out_n line made it -34 mV, so it
+  was taken out. A dead-end stub of source_p, at the link's height and over
+  the out_p line, gives -0.4 mV at tt and +1.9 mV at ss_cold.
+- Still missed: ``resolve_ps`` reads 383 ps at tt but 664 ps at ss_cold,
+  against 500 ps. The latch now decides fast, but the SR latch is slow. Its
+  PMOS sit at the vdd edge and its NMOS beside the input pair, so q and qb
+  carry 5.8 and 5.4 fF of wiring along the slice's sides and across it twice.
+  ``clk_to_q_ps`` reads 272 ps at tt and 349 ps at ss_cold. Two of the four
+  10 mV decisions of ``sampler`` have not flipped when that bench reads them
+  at ss_cold. With the q and qb wiring cut to 35% in the extracted netlist,
+  ``resolve_ps`` reads 574 ps at ss_cold, so an SR latch drawn in one place
+  saves about 90 ps but does not close the gap alone.
+- Still missed: the tap load is 2.36 fF at tt, over the 2 fF budget. The input
+  pair and its pins are those of the first floorplan, and 0.93 fF of each
+  tap's load is wiring, 0.6 fF of it to vss.
+
+Figures of the drawn slice (extracted, merged fingers) through the RC ladder
+spine that the benches were written for, nominal. The schematic column is the
+earlier run of the same benches on ``cells/strongarm_ff.spice``.
+
+================================  ============  ============  ============  ============
+Figure                            Schematic tt  Drawn tt      Schematic     Drawn
+                                                              ss_cold       ss_cold
+================================  ============  ============  ============  ============
+``sampler.resolve_ps``            238.4         382.5         400.4         663.7
+``sampler.clk_to_q_ps``                         271.6                       348.6
+Tap load, evaluate (fF)           1.41          2.36          1.38          2.32
+Tap load, reset (fF)              1.41          2.35          1.37          2.30
+Kickback (fC)                     0.168         0.171         0.157         0.176
+Offset (mV)                       0.0           -0.4          0.0           +1.9
+Clock edge at sampler 32 (ps)     48.0          61.2          51.1          66.2
+``sampler`` 10 mV errors          0             0             0             2
+================================  ============  ============  ============  ============
+
+Extracted wiring of the drawn slice: out_p 1.82 fF and out_n 1.72 fF, source_p
+1.06 fF (with its stub) and source_n 0.82 fF, q 5.8 fF, qb 5.4 fF, and 4.4 fF
+of clock wiring on the spine a slice. With the extracted slice on the
+schematic spine ladder, ``decisions`` reads no error at tt, ss_cold and
+ff_hot, nor at any of their four supply and temperature ends (nominal).
+
+The array lies under the line in the line's x coordinates, one slice under
+each tap, so every tap wire is the same short run of met2 and met3. We placed
+the blocks around the 34 slices as follows.
+
+- The clock driver sits at the left end, beside the first dummy, so that its
+  last stage feeds the spine where the schematic does, at sampler 1. Its four
+  inverters stand side by side between the array's rails, NMOS under the vss
+  rail and PMOS over the vdd rail, and stage 4's output strap climbs straight
+  onto the spine.
+- The reference sits at the other end, away from the driver's supply current.
+  The two MIM capacitors stand beside the last dummy with the ``vref`` met4
+  track running over both top plates, and the divider lies under them.
+- The ``vref`` track runs on met4 just under the input jogs and the spine 2.5
+  um under the clock pins, with a vss met4 shield between them that the end
+  dummies' ties hold at vss. Neither crosses a tap wire.
+
+======================================  ===========  ===========  ===========
+Figure                                  ss_cold      tt           ff_hot
+======================================  ===========  ===========  ===========
+Spine skew, first to last sampler       0.96 ps      1.13 ps      1.15 ps
+Edge at the last sampler, 10-90%        45.3 ps      43.6 ps      41.9 ps
+Edge with the body capacitance moved    47.3 ps      45.1 ps      43.7 ps
+``stop`` to sampler 1's clock          437 ps       352 ps       295 ps
+======================================  ===========  ===========  ===========
+
+The figures come from a small deck that drives the extracted array's ``stop``
+from a kit ``buf_4`` with every tap on a rail through 1 kOhm (extracted,
+nominal, slice of the 15.3 um slice). The third row moves each resistor body's capacitance onto the
+segment's two ends, as described below. The array is 452 by 37.4 um
+(16,931 um²), of which the 34 slices take 346.8 by 15.3 um. The spine is met4,
+2 um wide and 331.1 um long from the driver to the last drop, drawn as 32
+resistors of w 2 l 9.4. Each sampler's clock node carries 5.4 fF of wiring in
+the extraction, 4.3 fF of it inside the slice, and each resistor body 1.4 fF.
+
+With three stop edges at 50 MHz and the taps on their rails, ``vref`` before
+each edge moved by at most 0.04 mV from its value before the first, against
+the 1 mV budget, and swung 4.6, 5.3 and 5.9 mV peak to peak within a
+conversion at ss_cold, tt and ff_hot (the same small deck, extracted with
+the first floorplan of the slice, balanced, nominal).
+
+Failures met while drawing it:
+
+- The spine's resistor markers cannot cover the whole 10.2 um between two
+  drops, because Magic needs plain met4 at a drop for the segment's terminal.
+  Each marker stops 0.4 um short of a drop, so a segment extracts as w 2 l 9.4.
+  Netgen compares that length once the series segments are merged, so the
+  spine's segments in ``cells/sampler_array.spice`` say l 9.4.
+- Magic gives each metal4 resistor body its own floating node, and the body's
+  capacitance lands there, not on the spine. In a single 10.2 um test segment
+  it was 0.92 fF, against 0.25 fF on each end. In the array it is 44.2 fF over
+  the 32 bodies, which the simulated spine did not see. We checked the edge
+  with that capacitance split onto each segment's ends, which adds 1.4 to
+  2.0 ps. ``make extract`` now splits each segment into two halves through
+  its body (``layout/resistor_bodies.py``), so the body's capacitance loads the
+  middle of its segment, and signoff's extraction check still accepts the
+  netlist.
+- The first driver, sized for 1.43 fF of clock wiring a slice, gave a 77.5 ps
+  edge at tt on the extracted array, and 93.8 ps at ss_cold with the body
+  capacitance moved, because each sampler's clock node carries 8.2 fF of
+  wiring. The array's own driver, drawn in ``cells/sampler_array.spice``, has
+  stages 3 and 4 2.1 times wider with their 32 fingers, and stage 2 1.5 times,
+  which brought the edge to 53.1 ps at ss_cold on the first floorplan,
+  mirrored. The converter's schematic benches keep ``cells/clock_driver.spice``,
+  sized for their estimated loads.
+- With the spine at the clock pins' height, 0.3 um beside the ``vref`` track,
+  the spine coupled 31.5 fF into ``vref``, about 16 mV on 3.6 pF at each stop
+  edge. Moving the spine down 2.5 um left 10.3 fF, and the shield takes the
+  rest.
+- The driver's vss rail first abutted the line's, and the merged 4 um rail
+  made the mirror's met1 lines above it break the 0.28 um spacing to wide
+  metal (m1.3ab, met1.3b) in a test GDS of the two blocks together. Beside
+  the slices the rail now stays 0.3 um under the line's.
+- Stacked via2 and via3 at a clock drop left only 0.16 um² of met3 (m3.6).
+  Each drop now runs 2.5 um of met3 down to the spine.
+- Via1 arrays at a 0.3 um pitch broke the 0.17 um via spacing (via.2) on the
+  driver's output strap. They are at 0.32 um.
+- ``decisions`` on the extracted array first read all eight 10 mV taps wrong
+  at every corner (8 errors, extracted, nominal), each of those samplers
+  reading 0 in both decisions. The extracted slice alone, in the schematic
+  array, gave the same 8 errors at tt, so the cause lay inside the slice,
+  whose ``drain_p`` carried 1.47 fF against 1.18 fF on ``drain_n``. With the
+  slice's input pair and clock wiring balanced (first floorplan), the
+  extracted array made no decision error at ss_cold, tt or ff_hot.
+- With the slice's latch and SR wiring mirrored as well (first floorplan),
+  the extracted slice alone in the schematic array makes no error at tt, but
+  the extracted array reads seven of the eight 10 mV taps wrong at tt, again
+  as 0 in both decisions, and none at ss_cold. In the array each sampler's
+  clock couples 0.67 fF into out_p against 0.575 fF into out_n, while the
+  slice alone has 0.61 and 0.55 fF. This is still missed.
+- We tried landing each clock drop on both the clock pin and its mirror pad,
+  with the spine's joint at the slice centre. The clock couplings became 0.80
+  and 0.69 fF, still 0.11 fF apart, and the seven errors at tt stayed. The
+  clock node's wiring rose from 9.3 to 10.5 fF and the ss_cold edge with the
+  body capacitance moved from 56.0 to 58.3 ps, so the single drop stays.
+- On the 15.3 um slice (the 15.3 um slice) the driver's rows no longer fit
+  between the slices' rails. The driver keeps 21.2 um between its own rails,
+  and a met1 bridge joins its vdd rail to the slices'. The extracted array
+  then reads every 10 mV tap as 1 in both decisions at tt and ss_cold (8
+  errors each), and the slice's clock couples 0.226 fF into out_n against
+  0.165 fF into out_p, in the slice alone as in the array. In a test GDS of
+  the line above the array, met1 just under the slice's vss rail now sits
+  within 0.28 um of the 4 um rail that the two blocks' vss rails make
+  (m1.3ab, met1.3b). Both are still missed.
+
+Attempts on the resolve row at ss_cold:
+
+- ``sampler`` at ss_cold on the extracted array gives no ``resolve_ps``,
+  because ``tq_oddlow`` and ``tq_evenhigh`` find no crossing (extracted,
+  nominal). A copy of the same deck with every run 1 ns longer reads all four
+  10 mV decisions right. The two that failed are the two in which q rises,
+  and they take 658 and 666 ps from the sampler's clock, against 521 and
+  510 ps for the two in which q falls. At tt ``sampler`` reads 392.8 ps.
+- The same longer copy also changes the offsets at ss_cold. ``sampler`` reads
+  +19.2, -2.9, -3.1 and +31.9 mV for oddlow, oddhigh, evenlow and evenhigh,
+  with 35 mV of hysteresis. With its runs 1 ns longer, it reads +1.7, +2.1,
+  +1.3 and +0.4 mV, with 0.9 mV of hysteresis. The offset search reads q at the
+  end of its runs, 595 ps after the clock, so it takes a rising q that has not
+  finished for a wrong decision. The ss_cold offsets of ``sampler`` are
+  therefore the slow rise of q, not offsets.
+- We timed each node of one slice at ss_cold in a small deck. Its clock comes
+  from a kit ``buf_4`` through 250 Ohm onto 40 fF, and ``vref`` and the taps
+  come through 1 kOhm, with the taps 10 mV either side of ``vref``. q drives
+  a ``maj3`` input and 2 fF. From the 50% crossing of the clock, the
+  extracted slice puts the winning output through half of vdd at 280 ps
+  (schematic 193 ps), set at 516 ps (318 ps), qb at 607 ps (363 ps) and q at
+  760 ps (438 ps). The outputs split slowly because they fall at a nearly
+  constant 2.2 mV/ps once the sources reach vss, so the input pair's current
+  sets their speed and the extra wiring costs time in proportion. The q rise
+  waits for qb to fall against its 1.26 um pull-up and then charges q's
+  5.8 fF of wiring through the other 1.26 um pull-up, 244 ps from set against
+  114 ps from reset to a falling q.
+- Taking wiring out of the extracted slice in that deck shows where the time
+  goes. With all wiring out, q rises at 457 ps and falls at 399 ps, close to
+  the schematic's 438 and 382 ps, so the larger drawn diffusions cost little.
+  The q and qb wiring alone costs about 175 ps on a rising q, of which the
+  1.39 fF between the two lines accounts for only 26 ps, and the clock
+  and the set and reset wiring about 30 ps each. Taking out the outputs' or
+  the sources' wiring moved the slice's offset so far that one decision went
+  the wrong way or slowed, so their share could not be read.
+- No resize in the extracted netlist reaches 450 ps (table below). Wider latch
+  devices, wider feet and a wider SR latch each gain 20 to 45 ps, and all of
+  them together 100 ps on a rising q. An SR latch of two NOR gates, whose
+  series pull-ups end the fight with the clears, was slower, because the
+  series pull-ups charge q at half the strength. Pull-ups driven from the
+  inverse of set and reset gained 35 ps, and pull-ups gated by the outputs
+  themselves lost 40 ps to the load they put on the outputs. Leaving the
+  source nodes without precharge lost 20 ps. Set and reset buffers that trip
+  higher, at the same loser's dip of 0.93 V, gained nothing with a wider PMOS
+  and lost 80 ps with a longer NMOS, to the load on the outputs. None of these
+  was drawn.
+
+Trials in the extracted netlist of the drawn slice, in the ss_cold deck above
+(nominal). Widths are in um, and q rise and q fall are the times from the
+clock's 50% crossing to q's. The wiring rows keep the devices as drawn.
+
+===============================================  ==========  ==========
+Trial                                            q rise, ps  q fall, ps
+===============================================  ==========  ==========
+Schematic                                        438         382
+Extracted as drawn                               760         574
+Diffusion areas as in the schematic              770         557
+Latch NMOS and PMOS 0.84                         732         551
+q and qb clears 2.0                              737         564
+SR pull-ups and clears 2.0                       716         573
+Feet 1.6                                         719         569
+Feet 1.6, latch NMOS 0.84                        708         515
+Feet 1.6, latch 0.84, SR pull-ups and clears 2   660         527
+NOR SR latch, series pull-ups 1.26               871         590
+NOR SR latch, series pull-ups 2.5                807         625
+Pull-ups from the inverse of set and reset       725         591
+Pull-ups gated by out_p and out_n                800         654
+No source precharge                              781         600
+Set and reset PMOS 1.68, tripping higher         762         574
+Set and reset NMOS at l 0.6, tripping higher     841         652
+q and qb wiring removed                          585         615
+Coupling between q and qb cut to 30%             734         570
+Clock wiring removed                             730         536
+Set and reset wiring removed                     726         551
+Coupling between out_p and out_n removed         680         514
+All wiring removed                               457         399
+===============================================  ==========  ==========
+
+- Still missed: ``resolve_ps`` at ss_cold. Closing it needs the q and qb
+  wiring cut to well under half, with the SR latch drawn in one place next to
+  the q exit, and the outputs' wiring cut as well. A resize alone does not
+  reach 500 ps.
+
+On the slice as drawn now (15.6 um, the floorplan above) and the array's
+2.1-times driver, ``signoff/sampler_array.toml`` passes DRC, LVS and
+extraction for the slice and the array, and its layout fault (one even slice
+wired as an odd one) is caught by LVS. Its row ``array_decisions`` reads 1, 0
+and 4 errors at tt, ss_cold and ff_hot (extracted, nominal), against none for
+the same slice on the schematic spine, so it stands in ``signoff/pending``.
+With the array's driver at the converter's sizes the row read 0 at tt and
+ss_cold and 4 at ff_hot, and at 1.55 times the converter's it read 6 at
+ff_hot, where DRC also failed on the driver's contacts.
+
+The converter on the drawn array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We tried every bench with the extracted array in place of the schematic
+samplers, driver, spine and ``vref``, beside the extracted line, and with the
+tap, spine and ``vref`` wire estimates taken out. ``decisions`` then moves its
+10 mV taps to 3, 8, 11, 16, 19, 24, 27 and 32, because in the array the input
+side follows the tap's parity. The ``dnl`` and ``model`` searches keep their
+clock copies, with each copy's sampler the extracted slice. The figures below
+come from ``signoff sim`` of each bench on the slice as drawn now, with the
+2.1-times driver (extracted line and array, nominal unless samples are named).
+
+=======================================  ===========  ==================  ============
+Figure                                   Limit        Extracted array     CI, schematic
+=======================================  ===========  ==================  ============
+``line.lsb_fine_ps``, tt                 35 to 70     48.51               46.53
+``line.spine_skew_ps``, tt               at most 4    1.2                 0.8
+``line.spine_edge_ps``, tt               at most 60   45.4                43.9
+``walk.coarse_line_ns``, ss_cold, 30     at most 8.5  8.82                8.07
+``walk.range_ratio``, ff_hot, 30         3.4 to 4.6   3.63 to 4.09        3.57 to 3.90
+``sampler.resolve_ps``, ss_cold          at most 500  none                389
+``model.dnl_max_lsb``, ss_cold           at most 0.5  0.686               0.302
+``model.dnl_max_lsb``, ff_hot            at most 0.5  0.280               0.250
+``dnl.dnl_max_lsb``, tt, 2 samples       at most 0.5  0.389 and 0.403     0.20 to 0.37
+``energy.energy_pj``, tt                 at most 20   22.05               17.98
+=======================================  ===========  ==================  ============
+
+- The coarse line at the mean + 3σ at ss_cold misses by 0.32 ns. Each tap
+  carries 2.36 fF of slice input and 1.2 fF of array tap wire against 1.43 and
+  1 fF before, which lengthens both LSBs by about 4% and leaves the range
+  ratio as it was.
+- The odd and even thresholds at ss_cold sit 80.4 and 35.6 ps ahead of their
+  taps (``model``), 45 ps apart against 21 ps with the schematic sampler, so
+  the direction effect of the sampler grows with the drawn slice's wiring.
+- At ss_cold the q rise of a 10 mV decision takes about 660 ps, past the
+  ``sampler`` bench's read (the resolve attempts above).
+- Scaling the driver's stages 3 and 4 to 0.74 of the 2.1-times sizes in the
+  extracted netlist gave 21.3 pJ with a 55 ps edge at ss_cold, and doubling
+  stage 2 gave 22.4 pJ. The rest of the rise is the
+  slice's wiring, which the latch outputs, drains and clock charge every
+  conversion.
+- ``benches/taps.inc`` reads each search run 0.8 ns after its latest copy
+  input, which leaves the last sampler under 0.4 ns to resolve. On the drawn
+  slice at ss_cold that read a slow 10 mV decision as 0 and put sampler 32's
+  threshold 80 ps late, which fails the search. A read 2.5 ns after the latest
+  input removes it and leaves the ``dnl`` figures at tt as they were.
+- Each bench took 1.2 to 1.5 times its CI time (seconds of one core at tt,
+  schematic then extracted: ``walk`` 17 and 22 a run, ``convert`` 99 and 150,
+  ``sweep`` 369 and 518, ``model`` 121 and 148, ``dnl`` 73 and 105 a sample,
+  ``energy`` 108 and 151), so the CI run would take about 220 CPU-minutes
+  against 200. Grounding the coupling capacitors under 0.2 fF in the extracted
+  array moved the walk's figures by under 0.01 ns, and those under 0.1 fF
+  saved only 4% of ``convert``'s CPU time.
+
+So the converter's benches stay on the schematic samplers, driver, spine and
+``vref`` with their estimated wires, and the drawn array is judged in its own
+configuration until the slice meets those rows (``signoff/pending``).
+
+- The schematic's input pair first said ``nf=2`` to match the drawn fingers.
+  In the converter's schematic benches that made each ``walk`` run 17% slower
+  (74 against 63 s of one core for the four ends at tt) and moved the fine LSB
+  by 0.1 ps, and a CI run with it took 30 min 4 s against 30. LVS matches the
+  two drawn fingers to a single device as well, so the schematic keeps one.
+
 Benches
 -------
 

@@ -9,7 +9,10 @@ ratioed bias mirror starves the line at one of two currents, so the `range` pin
 switches the LSB between fine (35 to 70 ps) and coarse (four times fine)
 without trim. In coarse mode the mirror's current comes from devices that track
 the stage it starves, so the ratio holds over supply and temperature. The line and its mirror are drawn as one unit array, and every
-bench simulates them extracted. The datasheet, with the electrical
+bench simulates them extracted. The 32 samplers, their clock driver, spine and
+`vref` are drawn as a second block under the line and signed off in their own
+configuration, while the converter's benches still simulate those blocks as
+schematics with estimated wires (below). The datasheet, with the electrical
 characteristics, timing and plots, is `doc/datasheet.rst`.
 
 ```
@@ -105,6 +108,25 @@ are judged once and stand in the tt column.
 its planted layout fault. Its line and mirror take 18,694 um²
 (`doc/plots/tdc_line_layout.png`).
 
+The sampler array (`cells/sampler_array.spice`) is drawn under the line in
+the line's x coordinates (`layout/sampler_array.py`, `doc/plots/core_layout.png`):
+34 identical sampler slices of 10.2 by 15.6 um (`layout/strongarm_ff.py`, two
+of them end dummies), one under each tap, the clock driver at the end beside
+sampler 1, the metal4 spine drawn as 32 kit metal resistors, and the `vref`
+divider and MIM capacitors at the far end, 16,931 um² in all.
+`signoff/sampler_array.toml` passes DRC, LVS and extraction for the slice and
+the array, and LVS catches its planted layout fault (one even slice wired as
+an odd one). Its row on the extracted array, `array_decisions`, reads 1, 0 and
+4 wrong 10 mV decisions at tt, ss_cold and ff_hot, so that configuration ends
+`SIGNOFF OPEN` with the row in `signoff/pending`. On the extracted array the
+spine's first-to-last skew is 1.2, 1.1 and 1.4 ps and its edge at the last
+sampler 45.4, 47.7 and 43.6 ps at tt, ss_cold and ff_hot (`line` bench,
+extracted line and array, nominal). The same trial run
+of every bench on the extracted array misses `walk_coarse_line`,
+`sampler_resolve` and `model_dnl` at ss_cold and `energy` at tt, so the
+converter's configuration keeps the schematic samplers until the slice meets
+them (`doc/design_notes.rst`, The converter on the drawn array).
+
 In coarse mode the mirror's current comes from tracking devices whose gates sit
 at the rails, so the coarse LSB follows the stage it starves over process,
 supply and temperature, and the range ratio stays between 3.72 and 4.01 at the
@@ -199,15 +221,17 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the line and mirror into `build/gds/tdc_line.gds` |
-| `make extract` | extracts the drawn line with Magic through `signoff extract` and merges each device's fingers into `build/extracted/tdc_line_nf.spice`, the netlist that both configurations simulate |
+| `make layout` | draws the line and mirror, the sampler slice and the sampler array into `build/gds/` |
+| `make extract` | extracts the three drawn cells with Magic through `signoff extract` and merges each device's fingers into `build/extracted/CELL_nf.spice`, with the spine's resistor bodies joined to the spine (`extract-line` and `extract-array` do one block each) |
+| `make layout-plot` | redraws `doc/plots/core_layout.png`, the array under the line |
 | `make crossings` | runs the blocks' shortest benches at the crossing corners of `crossings/kerf_tdc.toml`, outside CI, and writes `doc/crossings.rst` |
 | `make sweep` | runs the dense sweep of fine stop delays (`sweep`) at ss_cold into `build/sweep`, outside CI |
 | `make sweep-converter` | runs the same sweep on the whole converter, through its conditioner and encoder, at ss_cold into `build/sweep_converter` (about 28 minutes of one core) |
 | `make tables` | writes the device and delay tables to `build/tables/` and redraws the plots in `doc/plots/` |
 | `make plots` | redraws the datasheet's plots in `doc/plots/` from the last `signoff run` of `signoff/kerf_tdc.toml` (`scripts/plots.py`) |
 
-`.venv/bin/python layout/tdc_line.py --png` redraws `doc/plots/tdc_line_layout.png`.
+`.venv/bin/python layout/tdc_line.py --png` redraws `doc/plots/tdc_line_layout.png`,
+and `layout/strongarm_ff.py --png` the slice's `doc/plots/strongarm_ff_layout.png`.
 Every Python package named by the specification (numpy, scipy, pytest, gdstk)
 is served, so none was substituted; matplotlib draws the plots.
 
@@ -216,13 +240,13 @@ is served, so none was substituted; matplotlib draws the plots.
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `tdc.spice` is the level above with the estimated wire loads of the blocks that stay schematic |
-| `layout/` | the line and mirror's drawing script and the finger merge of its extraction |
+| `layout/` | the drawing scripts of the line and mirror, the sampler slice and the sampler array, and the finger merge and resistor-body join of their extractions |
 | `rtl/` | the encoder in SystemVerilog |
 | `benches/` | ngspice decks, one a bench of `signoff/kerf_tdc.toml`, the decks of the `model` bench, and the encoder's Icarus bench (`benches/rtl/`) |
 | `kerf/` | measurement code that the benches' post scripts call, and the converter's model (`model.py`) with its bench (`model_bench.py`) |
 | `scripts/` | device and delay tables, encoder netlist, CPU table, crossing table, datasheet plots |
 | `flow/` | the encoder's stock OpenROAD flow: settings, constraints and the script of the `flow` bench |
-| `signoff/` | sign-off configurations (`kerf_tdc.toml`, kind models; `tdc_line.toml`, kind analog), locked limits and the pending list |
+| `signoff/` | sign-off configurations (`kerf_tdc.toml`, kind models; `tdc_line.toml` and `sampler_array.toml`, kind analog), locked limits and the pending list |
 | `crossings/` | the crossing corners and the whole-converter sweep, kept out of `signoff/` so that CI does not run them |
 | `tests/` | pytest tests and their cases, planted faults |
 | `doc/` | datasheet, design review, design notes, crossing runs and plots |
