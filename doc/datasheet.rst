@@ -40,8 +40,9 @@ Each figure below names its bench. Unless stated otherwise it comes from the
 ``signoff run signoff/kerf_tdc.toml`` of ``.ci/run`` at this revision, with the
 line and bias mirror simulated from their drawn layout (Magic extraction,
 fingers merged by ``make extract``) and every other block as schematic with
-estimated wire loads. That run is the CI run of revision 2557cdf, which ended
-``SIGNOFF PASS``. Figures marked *model* come from ``kerf/model.py`` fed by
+estimated wire loads. That run is the CI run of revision 0e1a91e, which ended
+``SIGNOFF PASS`` and gave the same figures as the earlier run of 2557cdf at
+the precision shown. Figures marked *model* come from ``kerf/model.py`` fed by
 block simulations of the same run. Minimum and maximum are taken over the
 corners below, and typical is tt. Where a row has mismatch samples, σ is given
 for the samples named.
