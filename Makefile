@@ -75,7 +75,6 @@ sweep: setup netlist extract
 sweep-converter: setup netlist extract
 	signoff sim crossings/kerf_tdc.toml sweep_converter --corner ss_cold --out build/sweep_converter
 
-# Every configuration runs, and the first failure is reported after all have run.
 # The drawn blocks' configurations are short, so they run one after the other on one core beside
 # the converter's, at a lower priority so that they take the cores it leaves idle, and their
 # reports follow it. Every configuration runs whatever fails.
