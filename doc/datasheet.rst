@@ -40,7 +40,9 @@ Each figure below names its bench. Unless stated otherwise it comes from the
 ``signoff run signoff/kerf_tdc.toml`` of ``.ci/run`` at this revision, with the
 line and bias mirror simulated from their drawn layout (Magic extraction,
 fingers merged by ``make extract``) and every other block as schematic with
-estimated wire loads. That run is the CI run of revision 0e1a91e, which ended
+estimated wire loads. A merged device takes the kit's corner shift for its
+whole width, not for its 0.5 um fingers, so the ss_cold figures are for a line
+slightly faster than the drawn one. That run is the CI run of revision 0e1a91e, which ended
 ``SIGNOFF PASS`` and gave the same figures as the earlier run of 2557cdf at
 the precision shown. Figures marked *model* come from ``kerf/model.py`` fed by
 block simulations of the same run. Minimum and maximum are taken over the
@@ -133,6 +135,12 @@ Range change
 after a change are not valid, because the mirror's ``vbn`` and ``vbp`` need
 that long to settle within 1 mV. The ``line`` bench steps ``range`` both ways
 and prints the error left 80 ns after each change.
+
+The 80 ns wait holds at tt and ff_hot. At ss_cold, after a change to coarse,
+the drawn line's bias has not settled within 1 mV at 80 ns, so conversions
+there are not valid at 80 ns. The ``line`` bench meets 1 mV at ss_cold only on
+the merged netlist, whose devices are slightly stronger there than the drawn
+fingers (Sources of the figures).
 
 Electrical characteristics
 --------------------------
@@ -287,7 +295,7 @@ Electrical characteristics
      - 298
      - 
      - ps
-   * - Bias error 80 ns after a range change, ``vbn`` / ``vbp``
+   * - Bias error 80 ns after a range change, ``vbn`` / ``vbp``, merged netlist
      - ``line.vbn_settle_mv``, ``vbp_settle_mv``
      - 0.22 / 0.54
      - 0.30 / 0.69
@@ -397,7 +405,8 @@ decisions read wrong at tt, ss_cold and ff_hot (extracted, nominal). The
 figures of this datasheet come from the converter with the samplers, driver,
 spine and ``vref`` as schematics with estimated wires, because on the
 extracted array the slice still misses the coarse line, resolve and DNL rows
-at ss_cold and the energy row at tt (``signoff/pending``).
+at ss_cold, the energy row at tt and the fine DNL row at tt under mismatch
+(``signoff/pending``).
 
 .. image:: plots/core_layout.png
 

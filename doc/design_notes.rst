@@ -139,7 +139,9 @@ ends of tt, ss and ff, with the trial devices added to the extracted netlist, no
   ``vbp`` through about 0.35 pF of gates, 170 more units with the copy, and ``vbp`` was 8.9 mV
   and ``vbn`` 1.6 mV from final 80 ns after the change to coarse at ss_cold (``line``, extracted
   line, nominal). Four units in each device bring them to 0.54 and 0.22 mV, and to 0.69 and 0.30
-  mV at tt and 0.73 and 0.37 mV at ff_hot, where the old mirror missed 1 mV by 7 uV.
+  mV at tt and 0.73 and 0.37 mV at ff_hot, where the old mirror missed 1 mV by 7 uV. These are
+  figures of the merged netlist. With each 0.5 um finger at its own width, ``vbn`` is still more
+  than 10 mV off 80 ns after the change to coarse at ss_cold.
 
 On the drawn line the range ratio reads 3.71 to 4.01 over the twelve ends, and the coarse line
 at most 7.83 ns, at ss, 1.71 V, -40 C (``walk``, extracted line, nominal). Under 30 mismatch

@@ -38,7 +38,7 @@ characteristics, timing and plots, is `doc/datasheet.rst`.
 | `vdd`, `vss` | supply | 1.71 to 1.89 V, -40 to 85 C |
 | `ref` | input | reference clock, 50 MHz; its rising edge starts the line |
 | `fb` | input | feedback clock, 50 MHz; its rising edge samples the taps |
-| `range` | input | 0 fine, 1 coarse; conversions in the first 80 ns after a change are not valid |
+| `range` | input | 0 fine, 1 coarse; conversions in the first 80 ns after a change are not valid; at ss_cold, after a change to coarse, the drawn line's bias has not settled within 1 mV at 80 ns, so conversions there are not valid at 80 ns |
 | `ibias` | input | 20 uA sunk into the pin |
 | `rst_n` | input | asynchronous active-low reset of the output register |
 | `code[4:0]` | output | code of the previous conversion, registered on the rising edge of `fb` |
@@ -53,6 +53,9 @@ revision 0e1a91e, which ended with `SIGNOFF PASS` for `kerf_tdc` and
 revision 2557cdf at the precision shown, because the converter's benches and
 cells are the same. The line and its bias mirror are simulated from their drawn
 layout, extracted by Magic with each device's fingers merged (`make extract`).
+A merged device takes the kit's corner shift for its whole width, not for its
+0.5 um fingers, so the ss_cold figures are for a line slightly faster than the
+drawn one.
 The samplers, reference, conditioner, clock driver, spine ladder and encoder
 are schematic, with estimated wire loads in `cells/tdc.spice`. signoff labels
 these rows "schematic" because those blocks are; only `tdc_line.lsb_fine` in
@@ -126,7 +129,8 @@ spine's first-to-last skew is 1.2, 1.1 and 1.4 ps and its edge at the last
 sampler 45.4, 47.7 and 43.6 ps at tt, ss_cold and ff_hot (`line` bench,
 extracted line and array, nominal). The same trial run
 of every bench on the extracted array misses `walk_coarse_line`,
-`sampler_resolve` and `model_dnl` at ss_cold and `energy` at tt, so the
+`sampler_resolve` and `model_dnl` at ss_cold, `energy` at tt and the fine DNL
+row at tt under mismatch, so the
 converter's configuration keeps the schematic samplers until the slice meets
 them (`doc/design_notes.rst`, The converter on the drawn array).
 
