@@ -104,60 +104,79 @@ Coarse current that tracks the stage
 
 We keep the drawn cell and make the coarse current follow the stage it starves. A fine mode that
 is again mostly starved would need a starved share that the drawn tap cannot give (first entry
-above), and a new cell and a new drawing of the array. In coarse, the PMOS diode's current is now
-set by tracking devices whose gates sit at the rails through ``range`` and ``range_b``, and a PMOS
-copy of that diode (170 of its 252 units) feeds the NMOS diode, so both rails follow one current.
-The fine mode is unchanged: every tracking device and the copy are off, and the fine LSB and bias
-voltages read the same to 0.1 ps and 2 mV (``walk``, extracted line, nominal, twelve ends).
-
-The figures of the trials below come from the ``walk`` deck at the twelve supply and temperature
-ends of tt, ss and ff, with the trial devices added to the extracted netlist, nominal.
+above), and a new cell and a new drawing of the array. In coarse, a small tracking network sets the
+current of node ``x``, a wide PMOS diode, and a copy of ``x`` 7.9 times its width feeds the NMOS
+diode. The PMOS diode keeps the front mirror's 58 uA and takes 6 more units of NMOS copy from
+``vbn``. The fine mode is unchanged: the tracking devices and the copy's drain switch are off, and
+the fine LSB and bias voltages read the same to 0.1 ps and 1 mV (``walk``, extracted line,
+nominal, twelve ends).
 
 - At a fixed current a starved stage waits for its input to reach the inverter's threshold, so
   the coarse LSB falls with the threshold as the die heats. With the bench current the coarse
-  LSB fell from 217.6 to 166.7 ps from -40 to 85 C (tt, 1.71 V) while the coarse diode current
-  fell from 214 to 192 uA, and the fine LSB rose from 50.4 to 51.0 ps. Scaling the pin's current
-  by 0.75 gave each end's current for a ratio of 4: it falls to 0.56 to 0.64 of its cold value
-  at 85 C and is 1.47 to 1.55 times higher at ff than at ss.
+  LSB fell from 217.6 to 166.7 ps from -40 to 85 C (tt, 1.71 V) while the fine LSB rose from
+  50.4 to 51.0 ps. With ideal coarse currents, scaled by 0.75, 1 and 1.33, the coarse LSB goes
+  as the current to the power -0.47 to -0.58, and a ratio of 4 needs 0.50 to 0.65 of the cold
+  end's current at 85 C and 1.75 to 1.82 times more at ff than at ss.
 - One unit of the inverter's NMOS with its gate at ``vdd``, sinking from ``vbp``, and one unit of
   its PMOS with its gate at ``vss``, feeding ``vbn``, in place of the coarse front outputs, gave
   a range ratio of 2.92 to 4.52. A short NMOS at ``vdd`` loses only 16% of its current from -40
   to 85 C and gains 23% from 1.71 to 1.89 V, and the PMOS gains 20% with heat, against the 40%
-  loss that the stage needs.
-- With the fine front outputs still feeding both diodes in coarse, half the ``vbn`` current was
-  the bench's, and the ratio spread over 3.33 to 4.58. The fine output into the NMOS diode now
-  passes a switch (``xsfine``) that opens in coarse, and the fine output into the PMOS diode and
-  the coarse front output (together 110 uA at tt) are kept as the bench's share.
-- The tracking devices are a short NMOS (0.5/0.5 um), which follows the inverter's drive over
-  process, nine long NMOS units (0.5/2 um), whose mobility adds the fall with heat, and 46 long
-  PMOS units (0.5/2 um), which take current from the diode and rise with heat and supply, so
-  they cancel most of the supply slope. The sizes came from a linear fit of each end's current
-  to the devices' contributions over ten trial mixes. The mix with short and medium NMOS gave
-  3.62 to 4.18, and the final mix 3.74 to 4.02. The subtraction makes the ratio sensitive to the
-  PMOS count: 44 units in place of 46 lower it by about 2.5%.
-- With one unit in each device of the gate switch of the coarse PMOS units, ``gate_p`` lagged
-  ``vbp`` through about 0.35 pF of gates, 170 more units with the copy, and ``vbp`` was 8.9 mV
-  and ``vbn`` 1.6 mV from final 80 ns after the change to coarse at ss_cold (``line``, extracted
-  line, nominal). Four units in each device bring them to 0.54 and 0.22 mV, and to 0.69 and 0.30
-  mV at tt and 0.73 and 0.37 mV at ff_hot, where the old mirror missed 1 mV by 7 uV. These are
-  figures of the merged netlist. With each 0.5 um finger at its own width, ``vbn`` is still more
-  than 10 mV off 80 ns after the change to coarse at ss_cold.
+  loss that the stage needs. No PMOS source into ``vbn`` tracks: the best mix missed the
+  needed current by 41%, so ``vbn`` is fed by a PMOS copy of a node that NMOS devices set.
+- The mix of ``x`` came from a search over integer counts of candidate devices, each simulated at
+  ``x``'s voltage at the twelve ends, with each device's spread under mismatch counted. The long
+  NMOS (two 0.42/16 fingers) adds the mobility's fall with heat, a stack of 32 short positions
+  (each four 0.42/0.18 fingers) the drive's spread over process, the bench share (eight 0.5/2
+  outputs of the pin's diode) lifts the slow corner, and two stacks of three PMOS positions (each
+  three 0.42/1 fingers) cancel most of the supply slope.
+- Stacks of one wide finger a position carry a wide device's corner shift, not a 0.42 um
+  finger's. With 1.68 um NMOS positions the ratio read 2.88 to 3.57 over the twelve ends, and
+  with their width cut to 1.42 um, for the same current at tt, ss read 3.42 to 3.69 and ff 4.08
+  to 4.38 (``walk``, extracted line). The stacks are drawn as narrow strips strapped together
+  between gates, so each position is one device of several 0.42 um fingers.
+- The coarse LSB rests mostly on the NMOS starves. A linear model of the walk's coarse LSB in the
+  two diode currents put a weight of about 0.2 on the PMOS side, and doubling the PMOS diode
+  (140 in place of 80 units) left the coarse LSB's spread at 3.2% at ss_cold (30 samples). The
+  NMOS diode therefore has 82 units and the PMOS diode 66.
 
-On the drawn line the range ratio reads 3.71 to 4.01 over the twelve ends, and the coarse line
-at most 7.83 ns, at ss, 1.71 V, -40 C (``walk``, extracted line, nominal). Under 30 mismatch
-samples the ratio's mean less and plus 3σ are 3.62 and 4.01 at tt (σ 1.7%), 3.58 and 4.04 at
-ss_cold (σ 2.0%) and 3.56 and 3.90 at ff_hot (σ 1.5%), and the coarse line's mean plus 3σ is
-8.25 ns at ss_cold. At the sf and fs crossing corners, where the two polarities part, the ratio
-reads 3.60 to 3.77 and 3.81 to 4.07 over their four supply and temperature ends.
+On the drawn line the range ratio reads 3.57 to 4.17 over the twelve ends and the coarse line at
+most 7.56 ns, at ss, 1.71 V, -40 C (``walk``, extracted line, nominal). Under 30 mismatch
+samples the ratio's mean less 3σ is 3.49 at tt, its mean plus 3σ 4.40 at ff_hot, and the coarse
+line's mean plus 3σ 8.09 ns at ss_cold (``signoff sim``, extracted line).
 
-- The tracking devices cost bias current in coarse. The line and mirror draw 749 uA at tt in
-  coarse against 501 uA before (operating point, extracted line), while fine stays at 286 uA
-  against 288 uA. The long PMOS alone carries 290 uA at tt that only cancels NMOS current. A
-  mirror at about half the current was drawn and extracted: 126 PMOS diode units, the copy
-  unchanged, tracking devices of 0.5/1 um, 4 and 22 units, and the pin's share from ``xfoutp``
-  alone. It read 3.65 to 3.84 at the tt ends, but its smaller devices spread the ratio by σ
-  2.2% at ff_hot, and the mean less 3σ was 3.42 against 3.4 (30 samples, extracted line), so
-  the full-current mirror was kept.
+Coarse energy
+~~~~~~~~~~~~~
+
+- The first tracking mirror drew about 815 uA in the line and mirror at tt in coarse, and
+  ``energy_coarse`` read 37.39 pJ against the specification's 20 pJ (extracted line; the energy
+  row had been read as a fine row). The tracking devices sank their current straight from the
+  PMOS diode, and the long PMOS carried 290 uA only to cancel the long NMOS's 290 uA. The
+  NMOS diode took 200 uA more through a copy of the PMOS diode. The tracking network now works
+  at 13 uA on its own node ``x``, its PMOS stacks take 21 uA, and the diodes run at about half
+  their former units.
+  The mirror draws 254 uA at tt in coarse and 296 uA in fine, the pin's 20 uA included (operating
+  point, schematic mirror).
+- Tracking devices sinking straight from a PMOS diode of half the units, with a unit PMOS copy
+  into the NMOS diode, read 2.99 to 3.98 over the twelve ends. The copy's drain sits at ``vbn``,
+  up to 0.6 V further from ``vdd`` than the diode's, and at 85 C its drain-induced barrier
+  lowering lifted the copy's share from 0.69 to 0.90 of the diode's current (tt, 1.71 V). The
+  copy of ``x`` is 0.5 um long, and ``x`` is a wide diode at about the voltage of ``vbp``.
+- The first mix on ``x`` read 3.74 to 3.99 over the twelve ends, but the coarse LSB spread by
+  4.0% at tt under 30 samples, against 1.6 to 2.0% before. Op runs of the mirror alone under 200
+  samples, with one group of tracking devices at a time replaced by its nominal current, showed
+  the short devices setting ``x``'s spread: short PMOS, and stacks of 0.42/0.18 fingers, whose top
+  finger sets their current. With four strings of 32 fingers and PMOS strings of three, ``x``'s
+  current spreads by 2.0%. The NMOS diode of 52 units gave ``vbn`` a spread of 2.5 mV by itself.
+- The energy and the coarse spread trade against each other. With 64 NMOS and 86 PMOS diode
+  units the mirror drew 243 uA and the coarse LSB spread by 2.9 to 3.3%, and the coarse line's
+  mean plus 3σ at ss_cold read 8.41 ns, met by less than half a σ (schematic mirror in the
+  extracted line). The NMOS diode now has 82 units and the PMOS diode 66.
+- With ``x`` held at ``vdd`` in fine, the extracted ``x`` net came down too slowly through the
+  copy's gates after a change to coarse: ``vbn`` sagged to 0.62 V and was still 10.9 mV from its
+  final value 80 ns after the change at ss_cold (``line``, extracted line). The bench share now
+  stays on in fine, so ``x`` rests about 80 mV above its coarse level, and a switch in the copy's
+  drain opens in fine. A 12 um switch put the coarse LSB 0.4% longer at ss_cold than the 24 um
+  one.
 
 Sampler, reference and clock driver
 -----------------------------------

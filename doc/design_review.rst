@@ -8,7 +8,8 @@ second review of the plan, revised with the figures of the first schematic, and
 rows R1 to R7 from a review of that schematic against its own runs. Rows R8
 and R9 come from the model's runs at every corner. Rows 16 to 21 come from a
 review of the drawn line, the model and the encoder flow, and rows 22 to 26
-from a review of the spine and bench repairs that followed.
+from a review of the spine and bench repairs that followed. Row R10 comes from
+a coarse-mode energy run.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +213,12 @@ from a review of the spine and bench repairs that followed.
      - The ``model`` bench shares the deck and searches 250 ps ahead to 50 ps
        behind; a threshold in the last step at either end still fails.
      - ``model`` at every corner
+   * - R10
+     - A coarse conversion took 37.4 pJ at tt against 20 pJ, because the
+       tracking devices burned a standing current.
+     - high
+     - Tracking at 13 uA on its own node, copied into the NMOS diode.
+     - ``energy_coarse``
    * - 16
      - The sampler clock spine was one lumped 32 fF node, while the drawn pitch
        puts the 32 samplers over about 330 um. An end-fed spine could skew the

@@ -87,27 +87,31 @@ LOAD_ROWS = [
 # Devices of cells/bias_mirror.spice, one row a polarity: (name, finger width, finger length,
 # fingers, drain, gate, source). Lone devices come first. Each group is split in two halves
 # mirrored about its centre, with a shorted dummy at each end. The front mirror's 4 um fingers
-# are drawn as two 2 um fingers each, because a 4 um finger does not fit the NMOS row.
+# are drawn as two 2 um fingers each, because a 4 um finger does not fit the NMOS row. A stack
+# (name starting "stack") has its fingers in series on parallel strips of diffusion, with the
+# strips strapped together between gates and contacts only at the ends.
+NSTACK = (0.42, 0.18, 32)
+PSTACK = (0.42, 1.0, 3)
+STACK_STRIPS = {"stack_xts": 4, "stack_xtp1": 3, "stack_xtp2": 3}
 MIRROR_NMOS = [
     ("xrbn", 0.42, 0.15, 1, "range_b", "range", "vss"),
     ("xsnon", 0.5, 0.15, 1, "gate_n", "range", "vbn"),
     ("xsnoff", 0.5, 0.15, 1, "gate_n", "range_b", "vss"),
     ("xspnon", 0.5, 0.15, 4, "gate_p", "range", "vbp"),
-    ("xsfp", 0.5, 0.15, 4, "vbp", "range", "vbp_coarse"),
-    ("xtrack_short", 0.5, 0.5, 1, "vbp", "range", "vss"),
-]
+    ("xtl", 0.42, 16.0, 2, "x", "range", "vss"),
+] + [("stack_xts", NSTACK[0], NSTACK[1], NSTACK[2], "x", "range", "vss")]
 MIRROR_NMOS_GROUPS = [
     [
         ("xfoutp", 2.0, 2.0, 30, "vbp", "ibias", "vss"),
-        ("xfoutpc", 2.0, 2.0, 30, "vbp_coarse", "ibias", "vss"),
         ("xfoutr", 2.0, 2.0, 12, "front_p", "ibias", "vss"),
+        ("xfoutx", 0.5, 2.0, 8, "x", "ibias", "vss"),
         ("xfin", 2.0, 0.25, 8, "ibias", "ibias", "vss"),
     ],
-    [("xtrack_long", 0.5, 2.0, 9, "vbp", "range", "vss")],
     [
-        ("xdnc", 0.5, 0.15, 136, "vbn", "gate_n", "vss"),
+        ("xdnc", 0.5, 0.15, 80, "vbn", "gate_n", "vss"),
         ("xdn", 0.5, 0.15, 2, "vbn", "vbn", "vss"),
         ("xrn", 0.5, 0.15, 2, "vbp", "vbn", "vss"),
+        ("xrnc", 0.5, 0.15, 6, "vbp", "gate_n", "vss"),
     ],
 ]
 MIRROR_PMOS = [
@@ -115,16 +119,19 @@ MIRROR_PMOS = [
     ("xspon", 0.5, 0.15, 4, "gate_p", "range_b", "vbp"),
     ("xspoff", 0.5, 0.15, 1, "gate_p", "range", "vdd"),
     ("xsfine", 0.5, 0.15, 8, "vbn", "range", "fine_n"),
-]
+] + [(f"stack_xtp{i}", PSTACK[0], PSTACK[1], PSTACK[2], "x", "range_b", "vdd") for i in (1, 2)]
 MIRROR_PMOS_GROUPS = [
     [
         ("xfpout", 2.0, 2.0, 38, "fine_n", "front_p", "vdd"),
         ("xfpin", 2.0, 2.0, 8, "front_p", "front_p", "vdd"),
     ],
-    [("xtrack_p", 0.5, 2.0, 46, "vbp", "range_b", "vdd")],
+    [("xxs", 0.5, 0.15, 48, "vbn", "range_b", "x_copy")],
     [
-        ("xdpc", 0.5, 0.15, 246, "vbp", "gate_p", "vdd"),
-        ("xcopy", 0.5, 0.15, 170, "vbn", "gate_p", "vdd"),
+        ("xxc", 2.0, 0.5, 238, "x_copy", "x", "vdd"),
+        ("xxd", 2.0, 0.5, 30, "x", "x", "vdd"),
+    ],
+    [
+        ("xdpc", 0.5, 0.15, 60, "vbp", "gate_p", "vdd"),
         ("xdp", 0.5, 0.15, 6, "vbp", "vbp", "vdd"),
     ],
 ]
@@ -135,12 +142,12 @@ CBN_SIDE = 10.0  # xcbn, vbn over vss
 CBP_SIDE = 14.0  # xcbp, vdd over vbp
 # Met3 tracks of the mirror. NMOS stubs reach the low ones and PMOS stubs the high ones, so
 # stubs of the two rows never meet. A net on both rows has a tie between its two tracks. The
-# coarse front net shares a height with a net whose stubs all lie left of its own.
+# copy's drain shares a height with the fine feed, whose stubs all lie left of its own.
 LOW_TRACKS = {
-    "range_b": 0.6,
-    "vbp_coarse": 0.6,
-    "vbp": 1.4,
-    "gate_p": 2.2,
+    "range_b": 0.5,
+    "vbp": 1.2,
+    "gate_p": 1.9,
+    "x": 2.6,
     "vbn": VBN_TRACK,
     "ibias": 4.45,
     "gate_n": 5.2,
@@ -148,7 +155,8 @@ LOW_TRACKS = {
     "range": 6.7,
 }
 HIGH_TRACKS = {
-    "range": 7.9, "range_b": 8.6, "front_p": 9.3, "vbn": 10.0, "gate_p": 10.7, "fine_n": 11.4, "vbp": VBP_TRACK,
+    "range": 7.9, "range_b": 8.6, "front_p": 9.3, "vbn": 10.0, "gate_p": 10.7, "fine_n": 11.4, "x_copy": 11.4, "x": 12.1,
+    "vbp": VBP_TRACK,
 }
 RAILS = {"vss": sum(VSS_RAIL) / 2, "vdd": sum(VDD_RAIL) / 2}
 
@@ -262,6 +270,58 @@ def finger_row(cell, x0, y0, kind, width, fingers, flipped, length=LENGTH, gate_
     return {"source": source_y, "gate": gate_y, "drain": drain_y, "left": x0, "right": right}
 
 
+STACK_GAP = 0.3  # gate to gate in a stack, room for a contact between
+STRIP_GAP = 0.27  # diffusion to diffusion between the strips of a stack
+
+
+def stack_width(fingers, length):
+    return 0.57 + fingers * length + (fingers - 1) * STACK_GAP
+
+
+def stack_row(cell, x0, y0, kind, width, fingers, length, strips):
+    """Strips of diffusion under one set of gates, the fingers of each strip in series. Every
+    node between two gates is strapped across the strips, so each gate is one device of `strips`
+    fingers. Drain on the left, source on the right, gates joined by the bar below."""
+    right = x0 + stack_width(fingers, length)
+    height = strips * width + (strips - 1) * STRIP_GAP
+    bottoms = [y0 + j * (width + STRIP_GAP) for j in range(strips)]
+    for bottom in bottoms:
+        box(cell, DIFF, x0, bottom, right, bottom + width)
+    implant = NSDM if kind == "n" else PSDM
+    box(cell, implant, x0 - 0.125, y0 - 0.125, right + 0.125, y0 + height + 0.125)
+    left_column, right_column = x0 + 0.06, right - 0.06 - CONTACT
+    gates = [left_column + GATE_OFFSET + k * (length + STACK_GAP) for k in range(fingers)]
+    for gate in gates:
+        box(cell, POLY, gate, y0 + height + 0.13, gate + length, y0 - 0.485)
+    box(cell, POLY, left_column - 0.05, y0 - 0.155, right_column + CONTACT + 0.05, y0 - 0.485)
+
+    # gate contact under the source column, whose strap leaves upwards
+    gate_y = y0 - GATE_LINE
+    box(cell, NPC, right_column - 0.1, y0 - 0.135, right_column + CONTACT + 0.1, y0 - 0.505)
+    centre = right_column + CONTACT / 2
+    square(cell, LICON, centre, gate_y, CONTACT)
+    box(cell, LI, right_column, y0 - 0.145, right_column + CONTACT, y0 - 0.495)
+    square(cell, MCON, centre, gate_y, CONTACT)
+
+    # inner nodes strapped across the strips
+    middles = [bottom + width / 2 for bottom in bottoms]
+    if strips > 1:
+        for gate in gates[:-1]:
+            column = gate + length + (STACK_GAP - CONTACT) / 2
+            for middle in middles:
+                square(cell, LICON, column + CONTACT / 2, middle, CONTACT)
+            box(cell, LI, column, middles[0] - 0.165, column + CONTACT, middles[-1] + 0.165)
+
+    drain_y, source_y = y0 - DRAIN_LINE, y0 + height + SOURCE_LINE
+    for column, target in ((left_column, drain_y), (right_column, source_y)):
+        for middle in middles:
+            square(cell, LICON, column + CONTACT / 2, middle, CONTACT)
+        low, high = min(middles[0] - 0.165, target - 0.085), max(middles[-1] + 0.165, target + 0.085)
+        box(cell, LI, column, low, column + CONTACT, high)
+        square(cell, MCON, column + CONTACT / 2, target, CONTACT)
+    return {"source": source_y, "gate": gate_y, "drain": drain_y, "left": x0, "right": right}
+
+
 def line(cell, x0, x1, y):
     box(cell, MET1, x0, y - LINE / 2, x1, y + LINE / 2)
 
@@ -326,7 +386,9 @@ def load_slice(cell, x):
 
 
 # MIRROR
-def segment_width(fingers, length):
+def segment_width(fingers, length, name=""):
+    if name.startswith("stack"):
+        return max(stack_width(fingers, length), 2.2)
     return max(fingers * (FINGER_PITCH - LENGTH + length) + 0.29, 2.2)
 
 
@@ -346,14 +408,17 @@ def band_items(devices, groups):
 
 
 def band_width(items):
-    return sum(segment_width(fingers, length) + 0.9 for name, width, length, fingers, *nets in items)
+    return sum(segment_width(fingers, length, name) + 0.9 for name, width, length, fingers, *nets in items)
 
 
 def draw_band(cell, x, y0, kind, items, tracks):
     level = LOW_TRACKS if kind == "n" else HIGH_TRACKS
     for name, width, length, fingers, drain, gate, source in items:
-        row = finger_row(cell, x, y0, kind, width, fingers, False, length)
-        right = x + segment_width(fingers, length)
+        if name.startswith("stack"):
+            row = stack_row(cell, x, y0, kind, width, fingers, length, STACK_STRIPS[name])
+        else:
+            row = finger_row(cell, x, y0, kind, width, fingers, False, length)
+        right = x + segment_width(fingers, length, name)
         for i, (net, key) in enumerate(((source, "source"), (gate, "gate"), (drain, "drain"))):
             line(cell, x - 0.06, right, row[key])
             connect(cell, x + 0.35 + 0.7 * i, row[key], net, tracks, level)
