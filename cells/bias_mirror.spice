@@ -54,7 +54,7 @@ xp3 p2 g s b sky130_fd_pr__pfet_01v8 w=1.26 l=1 nf=3 ad=0.3654 as=0.3654 pd=3.39
 * In coarse, a starved stage waits for its input to reach the inverter's threshold, so the coarse
 * LSB needs a current that falls by about 45% from -40 to 85 C and tracks process. A small
 * tracking network sets that current on node x, and a wide copy of x feeds the NMOS diode, so
-* the mirror draws about 240 uA at tt in coarse, the pin's 20 uA included.
+* the mirror draws about 250 uA at tt in coarse, the pin's 20 uA included.
 
 * RANGE
 xrbn range_b range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives two switch gates

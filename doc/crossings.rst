@@ -5,7 +5,7 @@ We run each block's shortest bench once, outside CI, at the corners that cross t
 specification's ranges: slow and hot, fast and cold, fast and hot at low supply, the
 skewed processes, and typical transistors with the passives at either end. The walk runs
 without mismatch here. Every figure below is from the schematic samplers and conditioner,
-with the line as the models configuration simulates it, from ``make crossings`` on revision 42f87f9.
+with the line as the models configuration simulates it, from ``make crossings`` on revision 30e61f8.
 
 This file is written by ``scripts/crossings.py`` from the runs' own tables.
 
@@ -21,15 +21,15 @@ ss_hot (ss, 1.71 V, 85 C, R and C high)
      - Status
    * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 3.4, at most 4.6
-     - 3.7513
+     - 3.5692
      - met on the schematic
    * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 35, at most 70 ps
-     - 59.837
+     - 59.836
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at most 8.5 ns
-     - 7.6536
+     - 7.5572
      - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
@@ -53,15 +53,15 @@ ss_hot (ss, 1.71 V, 85 C, R and C high)
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
-     - 59.837
+     - 59.836
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.7513
+     - 3.5692
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 7.4826
+     - 7.1385
      - met on the schematic
 
 ff_cold (ff, 1.89 V, -40 C, R and C low)
@@ -76,7 +76,7 @@ ff_cold (ff, 1.89 V, -40 C, R and C low)
      - Status
    * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 3.4, at most 4.6
-     - 3.7478
+     - 4.1712
      - met on the schematic
    * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 35, at most 70 ps
@@ -84,7 +84,7 @@ ff_cold (ff, 1.89 V, -40 C, R and C low)
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at most 8.5 ns
-     - 5.6993
+     - 5.934
      - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
@@ -112,11 +112,11 @@ ff_cold (ff, 1.89 V, -40 C, R and C low)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.8598
+     - 3.96
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 4.6616
+     - 4.7803
      - met on the schematic
 
 ff_hot_low (ff, 1.71 V, 85 C, R and C low)
@@ -131,7 +131,7 @@ ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - Status
    * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 3.4, at most 4.6
-     - 3.7478
+     - 4.1712
      - met on the schematic
    * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 35, at most 70 ps
@@ -139,7 +139,7 @@ ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at most 8.5 ns
-     - 5.6993
+     - 5.934
      - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
@@ -163,15 +163,15 @@ ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
-     - 43.535
+     - 43.534
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.7709
+     - 3.9301
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.4687
+     - 5.7109
      - met on the schematic
 
 sf (sf, 1.80 V, 27 C)
@@ -186,7 +186,7 @@ sf (sf, 1.80 V, 27 C)
      - Status
    * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 3.4, at most 4.6
-     - 3.6049
+     - 3.4831
      - met on the schematic
    * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 35, at most 70 ps
@@ -194,7 +194,7 @@ sf (sf, 1.80 V, 27 C)
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at most 8.5 ns
-     - 6.6916
+     - 6.6655
      - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
@@ -210,7 +210,7 @@ sf (sf, 1.80 V, 27 C)
      - met on the schematic
    * - Stop chain delay less start chain delay, with their loads
      - at least -5, at most 5 ps
-     - 0.1578
+     - 0.1579
      - met on the schematic
    * - Pin capacitance mismatch of ref and fb
      - at most 5 %
@@ -222,11 +222,11 @@ sf (sf, 1.80 V, 27 C)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.6344
+     - 3.4857
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.7982
+     - 5.5756
      - met on the schematic
 
 fs (fs, 1.80 V, 27 C)
@@ -241,7 +241,7 @@ fs (fs, 1.80 V, 27 C)
      - Status
    * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 3.4, at most 4.6
-     - 3.8051
+     - 4.2748
      - met on the schematic
    * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 35, at most 70 ps
@@ -249,7 +249,7 @@ fs (fs, 1.80 V, 27 C)
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at most 8.5 ns
-     - 6.5749
+     - 6.883
      - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
@@ -277,11 +277,11 @@ fs (fs, 1.80 V, 27 C)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 4.0498
+     - 4.0559
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 6.1976
+     - 6.2334
      - met on the schematic
 
 tt_rc_high (tt, 1.80 V, 27 C, R and C high)
@@ -296,15 +296,15 @@ tt_rc_high (tt, 1.80 V, 27 C, R and C high)
      - Status
    * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 3.4, at most 4.6
-     - 3.7168
+     - 3.7406
      - met on the schematic
    * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 35, at most 70 ps
-     - 42.145
+     - 42.144
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at most 8.5 ns
-     - 6.5064
+     - 6.5767
      - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
@@ -332,11 +332,11 @@ tt_rc_high (tt, 1.80 V, 27 C, R and C high)
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.834
+     - 3.7372
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.9297
+     - 5.802
      - met on the schematic
 
 tt_rc_low (tt, 1.80 V, 27 C, R and C low)
@@ -351,15 +351,15 @@ tt_rc_low (tt, 1.80 V, 27 C, R and C low)
      - Status
    * - Range ratio of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 3.4, at most 4.6
-     - 3.7198
+     - 3.7403
      - met on the schematic
    * - Fine LSB of the line and mirror at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at least 35, at most 70 ps
-     - 42.144
+     - 42.143
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating at -40 and 85 C and 1.71 and 1.89 V, nominal
      - at most 8.5 ns
-     - 6.5083
+     - 6.5748
      - met on the schematic
    * - Sampler resolves 10 mV after its clock edge
      - at most 500 ps
@@ -383,15 +383,15 @@ tt_rc_low (tt, 1.80 V, 27 C, R and C low)
      - met on the schematic
    * - Fine LSB of the line and mirror, nominal
      - at least 35, at most 70 ps
-     - 46.529
+     - 46.528
      - met on the schematic
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.8321
+     - 3.7378
      - met on the schematic
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.9287
+     - 5.8004
      - met on the schematic
 
 Wire capacitance (tt, 1.80 V, 27 C)
@@ -419,19 +419,19 @@ the nominal design.
      - 48.052 (met)
    * - Coarse LSB of the line and mirror, nominal, against the 231 ps budget
      - at most 231 ps
-     - 172.46 (met)
-     - 178.39 (met)
-     - 184.21 (met)
+     - 167.99 (met)
+     - 173.77 (met)
+     - 179.73 (met)
    * - Range ratio of the line and mirror, nominal
      - at least 3.4, at most 4.6
-     - 3.8323 (met)
-     - 3.834 (met)
-     - 3.8334 (met)
+     - 3.7331 (met)
+     - 3.7347 (met)
+     - 3.7403 (met)
    * - 34-stage coarse line with the samplers evaluating, nominal
      - at most 8.5 ns
-     - 5.7378 (met)
-     - 5.9294 (met)
-     - 6.1229 (met)
+     - 5.6069 (met)
+     - 5.8005 (met)
+     - 5.995 (met)
    * - Spread of the 32 sampler clocks along the spine
      - at most 4 ps
      - 0.8 (met)
@@ -440,5 +440,5 @@ the nominal design.
    * - Slowest 10-90% sampler clock edge on the spine
      - at most 60 ps
      - 43.6 (met)
-     - 43.9 (met)
+     - 44 (met)
      - 44.3 (met)

@@ -6,9 +6,10 @@ devices. It measures the time from a rising edge of ``ref`` to a rising edge
 of ``fb`` and is meant as the phase detector of a low-power all-digital PLL.
 The ``range`` pin selects a fine LSB of 38 to 60 ps or a coarse LSB of about
 four times that, without trim. Both settings come from one ratioed bias mirror
-built of the same unit transistor as the line. In coarse mode its current is
-set by tracking devices whose gates sit at the rails, so the coarse LSB
-follows the stage it starves and the ratio holds over supply and temperature.
+built of the same unit transistor as the line. In coarse mode its current
+comes from a small tracking network on a node of its own, copied into the
+mirror, so the coarse LSB follows the stage it starves and the ratio holds
+over supply and temperature.
 
 ::
 
@@ -37,17 +38,17 @@ Sources of the figures
 ----------------------
 
 Each figure below names its bench. Unless stated otherwise it comes from the
-``signoff run signoff/kerf_tdc.toml`` of ``.ci/run`` at this revision, with the
-line and bias mirror simulated from their drawn layout (Magic extraction,
-fingers merged by ``make extract``) and every other block as schematic with
+``signoff run signoff/kerf_tdc.toml`` of ``.ci/run`` on a clean clone of
+revision 30e61f8, which ended ``SIGNOFF PASS``, with the line and bias mirror
+simulated from their drawn layout (Magic extraction, fingers merged by ``make
+extract``), the encoder as the kit's plain cell netlists (no junction areas,
+no wiring, no wire loads on its nets), and every other block as schematic with
 estimated wire loads. A merged device takes the kit's corner shift for its
 whole width, not for its 0.5 um fingers, so the ss_cold figures are for a line
-slightly faster than the drawn one. That run is the CI run of revision 0e1a91e, which ended
-``SIGNOFF PASS`` and gave the same figures as the earlier run of 2557cdf at
-the precision shown. Figures marked *model* come from ``kerf/model.py`` fed by
-block simulations of the same run. Minimum and maximum are taken over the
-corners below, and typical is tt. Where a row has mismatch samples, σ is given
-for the samples named.
+slightly faster than the drawn one. Figures marked *model* come from
+``kerf/model.py`` fed by block simulations of the same run. Minimum and
+maximum are taken over the corners below, and typical is tt. Where a row has
+mismatch samples, σ is given for the samples named.
 
 .. list-table::
    :header-rows: 1
@@ -136,12 +137,6 @@ after a change are not valid, because the mirror's ``vbn`` and ``vbp`` need
 that long to settle within 1 mV. The ``line`` bench steps ``range`` both ways
 and prints the error left 80 ns after each change.
 
-The 80 ns wait holds at tt and ff_hot. At ss_cold, after a change to coarse,
-the drawn line's bias has not settled within 1 mV at 80 ns, so conversions
-there are not valid at 80 ns. The ``line`` bench meets 1 mV at ss_cold only on
-the merged netlist, whose devices are slightly stronger there than the drawn
-fingers (Sources of the figures).
-
 Electrical characteristics
 --------------------------
 
@@ -160,21 +155,21 @@ Electrical characteristics
      - 38.0
      - 46.5
      - 59.5
-     - 0.51 to 0.77% (``walk``)
+     - 0.55 to 0.78% (``walk``)
      - ps
    * - Coarse LSB
      - ``line.lsb_coarse_ps``
-     - 142.5
-     - 178.4
-     - 227.4
-     - 1.6 to 2.0% (``walk``)
+     - 156.1
+     - 173.8
+     - 224.6
+     - 2.4 to 2.8% (``walk``)
      - ps
    * - Range ratio, coarse to fine
      - ``line.range_ratio``
-     - 3.75
-     - 3.83
-     - 3.83
-     - 1.5 to 2.0% (``walk``)
+     - 3.74
+     - 3.74
+     - 4.11
+     - 2.1 to 2.5% (``walk``)
      - 
    * - Fine full scale, 31 LSB
      - ``line.full_scale_ns``
@@ -185,10 +180,10 @@ Electrical characteristics
      - ns
    * - Coarse line, 34 stages, samplers evaluating
      - ``line.coarse_line_ns``
-     - 4.75
-     - 5.94
-     - 7.70
-     - 1.4 to 2.0% (``walk``)
+     - 5.19
+     - 5.80
+     - 7.61
+     - 2.4 to 2.8% (``walk``)
      - ns
    * - Code offset, fine
      - ``transfer_fine.code_offset_lsb``
@@ -199,9 +194,9 @@ Electrical characteristics
      - LSB
    * - Code offset, coarse
      - ``transfer_coarse.code_offset_lsb``
-     - 0.45
-     - 0.79
-     - 1.16
+     - 0.46
+     - 0.94
+     - 0.94
      - 
      - LSB
    * - Largest transfer error, fine, 16 points
@@ -215,7 +210,7 @@ Electrical characteristics
      - ``transfer_coarse.max_error_lsb``
      - 0.47
      - 0.47
-     - 0.71
+     - 0.49
      - 
      - LSB
    * - Code reversals, both ranges
@@ -227,44 +222,51 @@ Electrical characteristics
      - 
    * - Fine DNL, tap delays and sampler offsets on transistors, tt
      - ``dnl.dnl_max_lsb``
-     - 0.20
+     - 0.19
      - 0.28 (mean)
-     - 0.37
-     - 0.042 over 20 samples
+     - 0.34
+     - 0.044 over 20 samples
      - LSB
    * - Fine DNL, model
      - ``model.dnl_max_lsb``
-     - 0.15
-     - 0.15
-     - 0.30
+     - 0.14
+     - 0.14
+     - 0.31
      - 
      - LSB
    * - Fine INL, model, end-point
      - ``model.inl_max_lsb``
-     - 0.15
-     - 0.15
+     - 0.14
+     - 0.14
      - 0.31
      - 
      - LSB
    * - Model LSB against the whole converter
      - ``model.lsb_error_pct``
-     - 0.02
-     - 0.02
-     - 0.30
+     - 0.11
+     - 0.12
+     - 0.26
      - 
      - %
-   * - Energy per fine conversion, 50 MHz, tt
+   * - Energy per fine conversion, 50 MHz, tt, one stop delay near mid-scale
      - ``energy.energy_pj``
      - 
-     - 18.0
+     - 18.1
+     - 
+     - 
+     - pJ
+   * - Energy per coarse conversion, 50 MHz, tt, stop delays jumping about the coarse range
+     - ``energy_coarse.energy_pj``
+     - 
+     - 19.7
      - 
      - 
      - pJ
    * - Jitter at tap 32, estimate
      - ``jitter.jitter_lsb_rms``
-     - 0.0097
+     - 0.0098
      - 0.0102
-     - 0.0133
+     - 0.0134
      - 
      - LSB rms
    * - Sampler resolve time, 10 mV
@@ -295,11 +297,11 @@ Electrical characteristics
      - 298
      - 
      - ps
-   * - Bias error 80 ns after a range change, ``vbn`` / ``vbp``, merged netlist
+   * - Bias error 80 ns after a range change, ``vbn`` / ``vbp``
      - ``line.vbn_settle_mv``, ``vbp_settle_mv``
-     - 0.22 / 0.54
-     - 0.30 / 0.69
-     - 0.37 / 0.73
+     - 0.034 / 0.046
+     - 0.041 / 0.088
+     - 0.047 / 0.116
      - 
      - mV
    * - ``ibias`` pin voltage
@@ -314,7 +316,8 @@ Notes on the table:
 
 - The line and mirror rows come from the extracted layout, the sampler rows
   from the sampler's schematic, and the whole-converter rows (``transfer_*``,
-  ``energy``) from the extracted line with every other block as schematic.
+  ``energy``, ``energy_coarse``) from the extracted line with every other
+  block as schematic.
 - The σ column is taken over the 30 fixed-seed mismatch samples of the
   ``walk`` bench at each corner, and gives the least and greatest of the
   three corners. The ``dnl`` row runs 20 samples at tt only.
@@ -323,9 +326,9 @@ Notes on the table:
   corner, with each sampler clocked by a copy of the driver and spine at its
   own place along the spine.
 - The sampler's odd and even threshold means (rising and falling taps) are
-  18.9 and 24.7 ps ahead of their taps at tt, 47.8 and 26.8 ps at ss_cold and
-  12.2 and 22.7 ps at ff_hot (``model``), so fine codes still alternate a
-  little wide and narrow. The model's DNL stays within 0.30 LSB.
+  19.9 and 25.7 ps ahead of their taps at tt, 48.1 and 27.1 ps at ss_cold and
+  12.3 and 22.7 ps at ff_hot (``model``), so fine codes still alternate a
+  little wide and narrow. The model's DNL is at most 0.31 LSB.
 
 Supply and temperature
 ----------------------
@@ -333,27 +336,30 @@ Supply and temperature
 The ``walk`` bench runs the line and mirror, with the samplers as their tap
 loads, at 1.71 and 1.89 V and at -40 and 85 C for each process corner
 (nominal). Over those twelve ends the fine LSB is 36.2 to 59.8 ps, the range
-ratio 3.72 to 4.01 and the coarse line at most 7.65 ns. The ``decisions`` bench
+ratio 3.57 to 4.17 and the coarse line at most 7.56 ns. The ``decisions`` bench
 finds every sampler decision right at the same twelve ends, and the dense
 sweep (``sweep``) converts 34 fine stop delays 0.24 LSB apart over codes 12 to
 21, each after a long and a short conversion, with no reversal at any corner.
 
-Outside CI, on the same revision, ``convert`` reads every conversion right at
-all twelve ends, and ``transfer_fine`` at the eight ends of ss and ff reads a
-largest error of 0.47 to 0.66 LSB with no reversal (``signoff sim`` with
-``--at``, extracted line, nominal).
+Outside CI, on revision 30e61f8, ``convert`` reads every conversion right at
+all twelve ends, through its changes from coarse to fine and back, and
+``transfer_fine`` at the eight ends of ss and ff reads a largest error of 0.47
+to 0.66 LSB with no reversal (``signoff sim`` with ``--at``, extracted line,
+nominal).
 
 Energy and jitter
 -----------------
 
-The energy of one fine conversion at 50 MHz is 18.0 pJ at tt (``energy``, six
-conversions after two settling cycles, all supply current and the 20 uA bias
-counted at vdd), or 0.90 mW. About 7 pJ of it is the bias mirror's standing
-current: the pin's 20 uA and the 181 uA that the front mirror draws from it in
-fine mode at tt (the design currents of ``cells/bias_mirror.spice``). In coarse
-mode the tracking devices raise the line and mirror's standing current to
-about 750 uA at tt, against 286 uA in fine mode (operating point, extracted
-line, design notes); no row holds the coarse mode's power.
+The energy of one fine conversion at 50 MHz is 18.1 pJ at tt (``energy``, six
+conversions at one stop delay of 0.8 ns, near mid-scale, after two settling
+cycles), or 0.91 mW. One coarse conversion takes 19.7 pJ at tt
+(``energy_coarse``, seven conversions whose stop delays jump about the coarse
+range from -0.1 to 5.0 ns, as in frequency acquisition, after two settling
+cycles). Both benches count all supply current and the 20 uA bias at vdd, and
+both simulate the encoder as the kit's plain cell netlists, which carry no
+junction areas and no wiring. The mirror's standing current, the pin's 20 uA
+included, is 296 uA at tt in fine and 254 uA in coarse (design notes,
+operating point of the schematic mirror), about 10.7 and 9.1 pJ a conversion.
 
 ngspice's devices make no noise in a transient, so the jitter is an estimate
 from ``.noise`` (``jitter``): each stage's white current noise is integrated
@@ -366,7 +372,7 @@ Layout of the line
 ------------------
 
 The delay line and its bias mirror are drawn as one array of identical
-0.5/0.15 um unit transistors, 18,694 um² in all (``layout/tdc_line.py``,
+0.5/0.15 um unit transistors, 18,394 um² in all (``layout/tdc_line.py``,
 ``make layout``). The 34 delay cells are identical slices at one pitch, the
 mirror's diodes, copies and tracking devices sit in common-centroid groups
 with dummies, and the taps leave on one side at one pitch. ``signoff run
@@ -405,8 +411,8 @@ decisions read wrong at tt, ss_cold and ff_hot (extracted, nominal). The
 figures of this datasheet come from the converter with the samplers, driver,
 spine and ``vref`` as schematics with estimated wires, because on the
 extracted array the slice still misses the coarse line, resolve and DNL rows
-at ss_cold, the energy row at tt and the fine DNL row at tt under mismatch
-(``signoff/pending``).
+at ss_cold, the energy row at tt and the fine DNL row at tt under mismatch, in
+trial runs made before the coarse mirror's repair (``signoff/pending``).
 
 .. image:: plots/core_layout.png
 
@@ -487,11 +493,10 @@ Every row of ``signoff/kerf_tdc.toml`` and ``signoff/tdc_line.toml`` is met,
 and both end ``SIGNOFF PASS``. Design targets missed with no row to hold them:
 
 - The sampler's odd and even threshold means are 21.0 ps apart at ss_cold,
-  5.8 ps at tt and 10.5 ps at ff_hot against 3 ps (``model``, nominal). The clocked feet
+  5.9 ps at tt and 10.4 ps at ff_hot against 3 ps (``model``, nominal). The clocked feet
   that cap each side's current balance the split over the corners but cannot
   follow the input pair's strength from ss_cold to ff_hot. It is listed in
   ``signoff/pending``.
-- The energy at tt is 18.0 pJ against the 16 pJ budget (the limit of 20 pJ is
-  met).
-- The coarse mode draws about 750 uA in the line and mirror at tt, because
-  the long PMOS tracking devices cancel part of the NMOS current.
+- The energy at tt is 18.1 pJ a fine conversion and 19.7 pJ a coarse one
+  against the plan's 16 pJ budget. The specification's 20 pJ is met in both
+  ranges with the encoder as the kit's plain cell netlists.

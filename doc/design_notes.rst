@@ -143,6 +143,11 @@ On the drawn line the range ratio reads 3.57 to 4.17 over the twelve ends and th
 most 7.56 ns, at ss, 1.71 V, -40 C (``walk``, extracted line, nominal). Under 30 mismatch
 samples the ratio's mean less 3σ is 3.49 at tt, its mean plus 3σ 4.40 at ff_hot, and the coarse
 line's mean plus 3σ 8.09 ns at ss_cold (``signoff sim``, extracted line).
+At the skewed processes the ratio reads 3.48 to 3.76 at sf and 4.03 to 4.27 at fs over the four
+supply and temperature ends (``make crossings`` on revision 30e61f8, ``walk``, extracted line,
+nominal); the earlier mirror's least value at sf was 3.60. At sf, 85 C, 1.71 V the ratio is about
+one σ of its spread under mismatch (2.1 to 2.5% at the CI corners) above 3.4, and no row runs
+mismatch at sf.
 
 Coarse energy
 ~~~~~~~~~~~~~
@@ -849,7 +854,8 @@ tap, spine and ``vref`` wire estimates taken out. ``decisions`` then moves its
 side follows the tap's parity. The ``dnl`` and ``model`` searches keep their
 clock copies, with each copy's sampler the extracted slice. The figures below
 come from ``signoff sim`` of each bench on the slice as drawn now, with the
-2.1-times driver (extracted line and array, nominal unless samples are named).
+2.1-times driver (extracted line and array, nominal unless samples are named),
+with the coarse mirror before its repair (Coarse energy).
 
 =======================================  ===========  ==================  ============
 Figure                                   Limit        Extracted array     CI, schematic

@@ -251,11 +251,11 @@ a coarse-mode energy run.
        bench current, so ss, 1.71 V, 85 C read 2.98 and ff, 1.89 V, -40 C read
        5.03.
      - high
-     - In coarse, the mirror's current comes from tracking devices with their
-       gates at the rails, and a PMOS copy of the PMOS diode feeds the NMOS
-       diode. The ratio reads 3.72 to 4.01 over the twelve supply and
-       temperature ends (``walk``, nominal, CI run). The walk's mismatch rows run 30
-       samples.
+     - In coarse, tracking devices with their gates at the rails set the
+       current of a node of their own, and a wide PMOS copy of that node feeds
+       the NMOS diode. The ratio reads 3.57 to 4.17 over the twelve supply
+       and temperature ends (``walk``, nominal, CI run). The walk's mismatch
+       rows run 30 samples.
      - ``walk`` (``walk_ends_*`` with ``at``, ``walk_*`` at 30 samples)
    * - 20
      - Wire capacitance had no corner, although about a quarter of the tap load

@@ -38,7 +38,7 @@ characteristics, timing and plots, is `doc/datasheet.rst`.
 | `vdd`, `vss` | supply | 1.71 to 1.89 V, -40 to 85 C |
 | `ref` | input | reference clock, 50 MHz; its rising edge starts the line |
 | `fb` | input | feedback clock, 50 MHz; its rising edge samples the taps |
-| `range` | input | 0 fine, 1 coarse; conversions in the first 80 ns after a change are not valid; at ss_cold, after a change to coarse, the drawn line's bias has not settled within 1 mV at 80 ns, so conversions there are not valid at 80 ns |
+| `range` | input | 0 fine, 1 coarse; conversions in the first 80 ns after a change are not valid |
 | `ibias` | input | 20 uA sunk into the pin |
 | `rst_n` | input | asynchronous active-low reset of the output register |
 | `code[4:0]` | output | code of the previous conversion, registered on the rising edge of `fb` |
@@ -47,53 +47,53 @@ characteristics, timing and plots, is `doc/datasheet.rst`.
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
-revision 0e1a91e, which ended with `SIGNOFF PASS` for `kerf_tdc` and
-`tdc_line` and `SIGNOFF OPEN` for `sampler_array`, whose one open row stands in
-`signoff/pending`. Every figure of the table equals that of the earlier run of
-revision 2557cdf at the precision shown, because the converter's benches and
-cells are the same. The line and its bias mirror are simulated from their drawn
-layout, extracted by Magic with each device's fingers merged (`make extract`).
-A merged device takes the kit's corner shift for its whole width, not for its
-0.5 um fingers, so the ss_cold figures are for a line slightly faster than the
-drawn one.
-The samplers, reference, conditioner, clock driver, spine ladder and encoder
-are schematic, with estimated wire loads in `cells/tdc.spice`. signoff labels
-these rows "schematic" because those blocks are; only `tdc_line.lsb_fine` in
-`signoff/tdc_line.toml` runs with nothing but the extracted line. The limit
+revision 30e61f8, which ended with `SIGNOFF PASS` for `kerf_tdc` and `tdc_line`
+and `SIGNOFF OPEN` for `sampler_array`, whose one open row stands in
+`signoff/pending`. The line and its bias mirror are simulated from their drawn
+layout, extracted by Magic with each device's fingers merged (`make extract`). A
+merged device takes the kit's corner shift for its whole width, not for its 0.5
+um fingers, so the ss_cold figures are for a line slightly faster than the drawn
+one. The samplers, reference, conditioner, clock driver and spine ladder are
+schematic, with estimated wire loads in `cells/tdc.spice`. The encoder is its
+gate netlist of the kit's plain cell netlists, which carry no junction areas and
+none of the cells' wiring, with no wire load on its internal nets. signoff
+labels these rows "schematic" because those blocks are; only `tdc_line.lsb_fine`
+in `signoff/tdc_line.toml` runs with nothing but the extracted line. The limit
 column holds the specification's limit or, for the rows marked project, the
 design's own. Rows with samples give the range over fixed-seed mismatch samples
 at the corner named, or the mean − 3σ and mean + 3σ where the row is held there.
-Rows at the ends give the range over the four supply and temperature ends
-(1.71 and 1.89 V, -40 and 85 C) of each corner's process. The encoder's rows
-are judged once and stand in the tt column.
+Rows at the ends give the range over the four supply and temperature ends (1.71
+and 1.89 V, -40 and 85 C) of each corner's process. The encoder's rows are
+judged once and stand in the tt column.
 
 | Row | Bench figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | lsb_fine | `line.lsb_fine_ps` | 35 to 70 ps | 46.5 | 59.5 | 38.0 |
 | lsb_fine (`tdc_line`, extracted line alone) | `line.lsb_fine_ps` | 35 to 70 ps | 46.5 | 59.3 | 38.0 |
-| range_ratio | `line.range_ratio` | 3.4 to 4.6 | 3.83 | 3.82 | 3.75 |
+| range_ratio | `line.range_ratio` | 3.4 to 4.6 | 3.74 | 3.78 | 4.11 |
 | full_scale_lsb | `line.full_scale_lsb` | at least 31 | 31 | 31 | 31 |
 | full_scale_ns | `line.full_scale_ns` | at least 1.05 ns | 1.44 | 1.84 | 1.18 |
-| coarse_line (project) | `line.coarse_line_ns` | at most 8.5 ns | 5.94 | 7.70 | 4.75 |
+| coarse_line (project) | `line.coarse_line_ns` | at most 8.5 ns | 5.80 | 7.61 | 5.19 |
 | spine_skew (project) | `line.spine_skew_ps` | at most 4 ps | 0.8 | 0.7 | 0.9 |
-| spine_edge (project) | `line.spine_edge_ps` | at most 60 ps | 43.9 | 47.1 | 41.6 |
-| walk_lsb_fine (project), ± 3σ of 30 samples | `walk.lsb_fine_ps` | 35 to 70 ps | 45.6 to 47.4 | 58.4 to 60.2 | 37.1 to 38.9 |
-| walk_range_ratio (project), ± 3σ of 30 samples | `walk.range_ratio` | 3.4 to 4.6 | 3.62 to 4.01 | 3.58 to 4.04 | 3.57 to 3.90 |
-| walk_coarse_line (project), + 3σ of 30 samples | `walk.coarse_line_ns` | at most 8.5 ns | 6.21 | 8.07 | 4.93 |
-| walk_ends_range_ratio (project), four ends | `walk.range_ratio` | 3.4 to 4.6 | 3.72 to 3.86 | 3.75 to 3.95 | 3.75 to 4.01 |
+| spine_edge (project) | `line.spine_edge_ps` | at most 60 ps | 44.0 | 47.1 | 41.6 |
+| walk_lsb_fine (project), ± 3σ of 30 samples | `walk.lsb_fine_ps` | 35 to 70 ps | 45.6 to 47.4 | 58.4 to 60.3 | 37.1 to 38.9 |
+| walk_range_ratio (project), ± 3σ of 30 samples | `walk.range_ratio` | 3.4 to 4.6 | 3.49 to 3.96 | 3.51 to 4.03 | 3.79 to 4.40 |
+| walk_coarse_line (project), + 3σ of 30 samples | `walk.coarse_line_ns` | at most 8.5 ns | 6.21 | 8.09 | 5.63 |
+| walk_ends_range_ratio (project), four ends | `walk.range_ratio` | 3.4 to 4.6 | 3.74 to 3.94 | 3.57 to 3.78 | 3.93 to 4.17 |
 | walk_ends_lsb_fine (project), four ends | `walk.lsb_fine_ps` | 35 to 70 ps | 42.1 to 51.0 | 49.0 to 59.8 | 36.2 to 43.5 |
-| walk_ends_coarse_line (project), four ends | `walk.coarse_line_ns` | at most 8.5 ns | 5.35 to 6.51 | 6.37 to 7.65 | 4.66 to 5.85 |
+| walk_ends_coarse_line (project), four ends | `walk.coarse_line_ns` | at most 8.5 ns | 5.31 to 6.57 | 6.13 to 7.56 | 4.78 to 5.93 |
 | function_typical, function_corners | `convert.code_errors` | 0 | 0 | 0 | 0 |
 | function_mismatch (project), 4 samples | `convert.code_errors` | 0 | 0 in each | | |
 | transfer_fine_error | `transfer_fine.max_error_lsb` | at most 1 LSB | 0.66 | 0.48 | 0.50 |
 | transfer_fine_monotonic | `transfer_fine.reversals` | 0 | 0 | 0 | 0 |
 | code_offset_fine (reported) | `transfer_fine.code_offset_lsb` | none | 4.53 | 4.37 | 4.54 |
-| transfer_coarse_error | `transfer_coarse.max_error_lsb` | at most 1 LSB | 0.47 | 0.47 | 0.71 |
+| transfer_coarse_error | `transfer_coarse.max_error_lsb` | at most 1 LSB | 0.47 | 0.47 | 0.49 |
 | transfer_coarse_monotonic | `transfer_coarse.reversals` | 0 | 0 | 0 | 0 |
-| code_offset_coarse (reported) | `transfer_coarse.code_offset_lsb` | none | 0.79 | 0.45 | 1.16 |
+| code_offset_coarse (reported) | `transfer_coarse.code_offset_lsb` | none | 0.94 | 0.46 | 0.69 |
 | sweep_reversals (project) | `sweep.reversals` | 0 | 0 | 0 | 0 |
-| energy | `energy.energy_pj` | at most 20 pJ, tt | 18.0 | | |
-| dnl_fine, 20 samples | `dnl.dnl_max_lsb` | at most 0.5 LSB, tt | 0.20 to 0.37 | | |
+| energy, fine, one stop delay near mid-scale | `energy.energy_pj` | at most 20 pJ, tt | 18.1 | | |
+| energy_coarse, coarse, stop delays jumping about the coarse range | `energy_coarse.energy_pj` | at most 20 pJ, tt | 19.7 | | |
+| dnl_fine, 20 samples | `dnl.dnl_max_lsb` | at most 0.5 LSB, tt | 0.19 to 0.34 | | |
 | jitter (stretch, estimate) | `jitter.jitter_lsb_rms` | at most 0.2 LSB | 0.010 | 0.010 | 0.013 |
 | sampler_resolve (project) | `sampler.resolve_ps` | at most 500 ps | 235 | 389 | 179 |
 | sampler_decisions (project) | `decisions.decision_errors` | 0 | 0 | 0 | 0 |
@@ -101,9 +101,9 @@ are judged once and stand in the tt column.
 | sampler_clock_copy (project) | `sampler_clocks.copy_error_ps` | at most 1 ps | 0.57 | 0.63 | 0.60 |
 | conditioner_match (project) | `conditioner.delay_mismatch_ps` | -5 to 5 ps | 0.19 | -0.43 | 0.39 |
 | conditioner_pins (project) | `conditioner.pin_cap_mismatch_pct` | at most 5% | 0.07 | 0.16 | 0.04 |
-| model_agreement (model) | `model.lsb_error_pct` | at most 5% | 0.02 | 0.30 | 0.16 |
-| inl_model (stretch, model) | `model.inl_max_lsb` | at most 1 LSB | 0.15 | 0.31 | 0.27 |
-| model_dnl (project, model) | `model.dnl_max_lsb` | at most 0.5 LSB | 0.15 | 0.30 | 0.25 |
+| model_agreement (model) | `model.lsb_error_pct` | at most 5% | 0.12 | 0.26 | 0.11 |
+| inl_model (stretch, model) | `model.inl_max_lsb` | at most 1 LSB | 0.14 | 0.31 | 0.24 |
+| model_dnl (project, model) | `model.dnl_max_lsb` | at most 0.5 LSB | 0.14 | 0.31 | 0.23 |
 | encoder_bench | `rtl.failures` | 0 | 0 | | |
 | encoder_reset | `rtl.reset_unknowns` | 0 | 0 | | |
 | encoder_setup_slack | `flow.setup_slack_ns` | at least 0 | 5.30 | | |
@@ -111,41 +111,42 @@ are judged once and stand in the tt column.
 | encoder_routing | `flow.route_violations` | 0 | 0 | | |
 
 `signoff/tdc_line.toml` also passes DRC (KLayout's deck and Magic's), LVS and
-its planted layout fault. Its line and mirror take 18,694 um²
+its planted layout fault. Its line and mirror take 18,394 um²
 (`doc/plots/tdc_line_layout.png`).
 
-The sampler array (`cells/sampler_array.spice`) is drawn under the line in
-the line's x coordinates (`layout/sampler_array.py`, `doc/plots/core_layout.png`):
-34 identical sampler slices of 10.2 by 15.6 um (`layout/strongarm_ff.py`, two
-of them end dummies), one under each tap, the clock driver at the end beside
+The sampler array (`cells/sampler_array.spice`) is drawn under the line in the
+line's x coordinates (`layout/sampler_array.py`, `doc/plots/core_layout.png`):
+34 identical sampler slices of 10.2 by 15.6 um (`layout/strongarm_ff.py`, two of
+them end dummies), one under each tap, the clock driver at the end beside
 sampler 1, the metal4 spine drawn as 32 kit metal resistors, and the `vref`
 divider and MIM capacitors at the far end, 16,931 um² in all.
 `signoff/sampler_array.toml` passes DRC, LVS and extraction for the slice and
-the array, and LVS catches its planted layout fault (one even slice wired as
-an odd one). Its row on the extracted array, `array_decisions`, reads 1, 0 and
-4 wrong 10 mV decisions at tt, ss_cold and ff_hot, so that configuration ends
+the array, and LVS catches its planted layout fault (one even slice wired as an
+odd one). Its row on the extracted array, `array_decisions`, reads 1, 0 and 4
+wrong 10 mV decisions at tt, ss_cold and ff_hot, so that configuration ends
 `SIGNOFF OPEN` with the row in `signoff/pending`. On the extracted array the
 spine's first-to-last skew is 1.2, 1.1 and 1.4 ps and its edge at the last
 sampler 45.4, 47.7 and 43.6 ps at tt, ss_cold and ff_hot (`line` bench,
-extracted line and array, nominal). The same trial run
-of every bench on the extracted array misses `walk_coarse_line`,
-`sampler_resolve` and `model_dnl` at ss_cold, `energy` at tt and the fine DNL
-row at tt under mismatch, so the
-converter's configuration keeps the schematic samplers until the slice meets
-them (`doc/design_notes.rst`, The converter on the drawn array).
+extracted line and array, nominal). The same trial run of every bench on the
+extracted array, made before the coarse mirror's repair, misses
+`walk_coarse_line`, `sampler_resolve` and `model_dnl` at ss_cold, `energy` at tt
+and the fine DNL row at tt under mismatch, so the converter's configuration
+keeps the schematic samplers until the slice meets them (`doc/design_notes.rst`,
+The converter on the drawn array).
 
-In coarse mode the mirror's current comes from tracking devices whose gates sit
-at the rails, so the coarse LSB follows the stage it starves over process,
-supply and temperature, and the range ratio stays between 3.72 and 4.01 at the
-twelve supply and temperature ends of the three process corners. The tracking
-devices cost current in coarse mode only: the line and mirror draw about
-750 uA at tt in coarse against 286 uA in fine (design notes, operating point).
+In coarse mode the mirror's current comes from a small tracking network on a
+node of its own, whose mix of long and short NMOS and PMOS stacks follows the
+stage it starves over process, supply and temperature, and a wide copy of that
+node feeds the NMOS diode. The range ratio stays between 3.57 and 4.17 at
+the twelve supply and temperature ends of the three process corners (the
+`walk_ends_range_ratio` rows above). Its standing current is in the design
+notes (Coarse energy).
 
 The sampler's input pair has its sources at vss and a clocked foot on each
 drain that caps that side's current, so a rising tap no longer reads much
 earlier than a falling one, and the model's DNL is met at every corner. The
-odd and even threshold means are still 21.0 ps apart at ss_cold, 5.8 ps at tt
-and 10.5 ps at ff_hot (`model`), against the plan's 3 ps. No row holds that
+odd and even threshold means are still 21.0 ps apart at ss_cold, 5.9 ps at tt
+and 10.4 ps at ff_hot (`model`), against the plan's 3 ps. No row holds that
 budget, and it stands in `signoff/pending` with its cause. The dense sweep
 (`sweep`) converts 34 fine stop delays 0.24 LSB apart over codes 12 to 21, each
 after a long and after a short conversion, and reads no reversal at any
@@ -161,47 +162,56 @@ because ngspice's devices are silent in a transient. It adds each stage's white
 current noise over its own switching window, and takes all noise slower than
 the walk, flicker included, as common to the whole line, which overstates it.
 
-The crossing runs of `make crossings` (`doc/crossings.rst`) meet every row of
-the blocks' shortest benches at the seven crossing corners and with the wire
-capacitance scaled by 0.9 and 1.1. Every planted fault is caught: the coarse
-diode count (`range_ratio` 2.88 to 2.93), the sampler's wide feet (`model_dnl`
+The crossing runs of `make crossings` on revision 30e61f8 (`doc/crossings.rst`)
+meet every row of the blocks' shortest benches at the seven crossing corners
+and with the wire capacitance scaled by 0.9 and 1.1. The range ratio's least
+value there is 3.48, at sf, 85 C, 1.71 V (nominal), about one σ of its spread
+under mismatch above 3.4; no row runs mismatch at sf (design notes, Coarse
+current that tracks the stage). Every planted fault is caught: the coarse
+diode count (`range_ratio` 2.76 to 3.05), the sampler's wide feet (`model_dnl`
 0.98 LSB at ss_cold), the tap labels (LVS) and the encoder's bubble filter (`rtl`).
 
-The whole of `.ci/run` took 28 min 17 s on this 8-core machine and 182.7
-minutes of CPU (its own `times` count of every finished child), from a clean
-clone of revision 0e1a91e with an empty HOME. The commits after it change
-documentation only. Each bench's share, printed by `.ci/run` from the run
-folders (`scripts/cpu_table.py`, the wall time of each single-threaded run,
-summed), is below. The drawn blocks' configurations run at a lower priority
-beside the converter's, so their runs wait for idle cores and their wall
-times overstate their CPU time, which is why the sum exceeds the CPU count.
+The whole of `.ci/run` took 61 min 46 s and 408.2 minutes of CPU (its own
+`times` count of every finished child), from a clean clone of revision 30e61f8
+with an empty HOME, on an 8-core KVM guest (AMD EPYC, family 23, 2.0 GHz).
+That is over the project's budget of 30 minutes and 200 CPU-minutes on 8
+cores. Runs of the same benches took 1.7 to 3 times as long as in the CI run of
+0e1a91e on the machine of that run (28 min 17 s and 182.7 CPU-minutes, with
+one bench fewer: `line` 5.0 core-minutes against 1.7, `energy` 4.0 against
+2.3, `dnl` 75.4 against 29.9); `energy_coarse` adds one run of about 1% of
+the total. Run side by side on this machine, the `line` bench at tt took 64 s
+on revision 30e61f8 and 58 s on revision 0e1a91e, so the machine accounts for
+most of the difference and the redrawn mirror for about a tenth. The commits after it change documentation and one comment. Each
+bench's share, printed by `.ci/run` from the run folders
+(`scripts/cpu_table.py`, the wall time of each single-threaded run, summed),
+is below. The drawn blocks' configurations run at a lower priority beside the
+converter's, so their runs wait for idle cores and their wall times overstate
+their CPU time, which is why the sum exceeds the CPU count.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| walk (30 samples at 3 corners, and the four ends of each) | 102 | 31.9 |
-| dnl (20 samples) | 20 | 29.9 |
-| sweep | 3 | 25.0 |
-| decisions in `sampler_array.toml` (lower priority) | 3 | 23.2 |
-| transfer_fine | 3 | 17.8 |
-| transfer_coarse | 3 | 17.1 |
-| convert (3 corners and 4 samples) | 7 | 14.0 |
-| line in `tdc_line.toml` (lower priority) | 3 | 12.5 |
-| decisions (3 corners, and the four ends of each) | 15 | 9.4 |
-| model | 3 | 8.9 |
-| model under the planted sampler fault | 3 | 6.8 |
-| conditioner | 3 | 5.0 |
-| sampler | 3 | 4.4 |
-| sampler_clocks | 3 | 3.1 |
-| flow (OpenROAD, one core) | 1 | 2.4 |
-| energy | 1 | 2.3 |
-| line | 3 | 1.7 |
-| line under the planted coarse-unit fault | 3 | 1.6 |
-| rtl, and rtl under the planted encoder fault | 2 | 0.2 |
-| jitter (`.noise`) | 3 | 0.0 |
-| all runs | 187 | 217.3 |
-
-The same benches ran 20 to 45% longer than in the run of 2557cdf (148.7
-minutes of CPU), with the same figures.
+| dnl (20 samples) | 20 | 75.4 |
+| walk (30 samples at 3 corners, and the four ends of each) | 102 | 65.4 |
+| sweep | 3 | 58.0 |
+| decisions in `sampler_array.toml` (lower priority) | 3 | 50.1 |
+| transfer_coarse | 3 | 34.2 |
+| transfer_fine | 3 | 34.0 |
+| convert (3 corners and 4 samples) | 7 | 26.6 |
+| line in `tdc_line.toml` (lower priority) | 3 | 25.1 |
+| decisions (3 corners, and the four ends of each) | 15 | 24.1 |
+| model | 3 | 22.4 |
+| model under the planted sampler fault | 3 | 14.5 |
+| sampler | 3 | 11.4 |
+| conditioner | 3 | 9.9 |
+| sampler_clocks | 3 | 6.0 |
+| line | 3 | 5.0 |
+| energy_coarse | 1 | 5.0 |
+| energy | 1 | 4.0 |
+| flow (OpenROAD, one core) | 1 | 3.8 |
+| line under the planted coarse-unit fault | 3 | 3.6 |
+| rtl, and rtl under the planted encoder fault | 2 | 0.3 |
+| jitter (`.noise`) | 3 | 0.1 |
+| all runs | 188 | 478.9 |
 
 ## Use
 
