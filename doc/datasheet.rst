@@ -248,14 +248,16 @@ Electrical characteristics
      - 0.26
      - 
      - %
-   * - Energy per fine conversion, 50 MHz, tt, one stop delay near mid-scale
+   * - Energy per fine conversion, 50 MHz, tt, one stop delay near mid-scale,
+       encoder on the kit's plain cell netlists
      - ``energy.energy_pj``
      - 
      - 18.1
      - 
      - 
      - pJ
-   * - Energy per coarse conversion, 50 MHz, tt, stop delays jumping about the coarse range
+   * - Energy per coarse conversion, 50 MHz, tt, stop delays jumping about the
+       coarse range, encoder on the kit's plain cell netlists
      - ``energy_coarse.energy_pj``
      - 
      - 19.7
@@ -499,4 +501,4 @@ and both end ``SIGNOFF PASS``. Design targets missed with no row to hold them:
   ``signoff/pending``.
 - The energy at tt is 18.1 pJ a fine conversion and 19.7 pJ a coarse one
   against the plan's 16 pJ budget. The specification's 20 pJ is met in both
-  ranges with the encoder as the kit's plain cell netlists.
+  ranges.

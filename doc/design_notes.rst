@@ -669,7 +669,7 @@ Figure                                  ss_cold      tt           ff_hot
 Spine skew, first to last sampler       0.96 ps      1.13 ps      1.15 ps
 Edge at the last sampler, 10-90%        45.3 ps      43.6 ps      41.9 ps
 Edge with the body capacitance moved    47.3 ps      45.1 ps      43.7 ps
-``stop`` to sampler 1's clock          437 ps       352 ps       295 ps
+``stop`` to sampler 1's clock           437 ps       352 ps       295 ps
 ======================================  ===========  ===========  ===========
 
 The figures come from a small deck that drives the extracted array's ``stop``

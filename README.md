@@ -91,8 +91,8 @@ judged once and stand in the tt column.
 | transfer_coarse_monotonic | `transfer_coarse.reversals` | 0 | 0 | 0 | 0 |
 | code_offset_coarse (reported) | `transfer_coarse.code_offset_lsb` | none | 0.94 | 0.46 | 0.69 |
 | sweep_reversals (project) | `sweep.reversals` | 0 | 0 | 0 | 0 |
-| energy, fine, one stop delay near mid-scale | `energy.energy_pj` | at most 20 pJ, tt | 18.1 | | |
-| energy_coarse, coarse, stop delays jumping about the coarse range | `energy_coarse.energy_pj` | at most 20 pJ, tt | 19.7 | | |
+| energy, fine, one stop delay near mid-scale, encoder on the kit's plain cell netlists | `energy.energy_pj` | at most 20 pJ, tt | 18.1 | | |
+| energy_coarse, coarse, stop delays jumping about the coarse range, encoder on the kit's plain cell netlists | `energy_coarse.energy_pj` | at most 20 pJ, tt | 19.7 | | |
 | dnl_fine, 20 samples | `dnl.dnl_max_lsb` | at most 0.5 LSB, tt | 0.19 to 0.34 | | |
 | jitter (stretch, estimate) | `jitter.jitter_lsb_rms` | at most 0.2 LSB | 0.010 | 0.010 | 0.013 |
 | sampler_resolve (project) | `sampler.resolve_ps` | at most 500 ps | 235 | 389 | 179 |
