@@ -173,20 +173,23 @@ diode count (`range_ratio` 2.76 to 3.05), the sampler's wide feet (`model_dnl`
 
 The whole of `.ci/run` took 61 min 46 s and 408.2 minutes of CPU (its own
 `times` count of every finished child), from a clean clone of revision 30e61f8
-with an empty HOME, on an 8-core KVM guest (AMD EPYC, family 23, 2.0 GHz).
-That is over the project's budget of 30 minutes and 200 CPU-minutes on 8
-cores. Runs of the same benches took 1.7 to 3 times as long as in the CI run of
-0e1a91e on the machine of that run (28 min 17 s and 182.7 CPU-minutes, with
-one bench fewer: `line` 5.0 core-minutes against 1.7, `energy` 4.0 against
-2.3, `dnl` 75.4 against 29.9); `energy_coarse` adds one run of about 1% of
-the total. Run side by side on this machine, the `line` bench at tt took 64 s
-on revision 30e61f8 and 58 s on revision 0e1a91e, so the machine accounts for
-most of the difference and the redrawn mirror for about a tenth. The commits after it change documentation and one comment. Each
-bench's share, printed by `.ci/run` from the run folders
-(`scripts/cpu_table.py`, the wall time of each single-threaded run, summed),
-is below. The drawn blocks' configurations run at a lower priority beside the
-converter's, so their runs wait for idle cores and their wall times overstate
-their CPU time, which is why the sum exceeds the CPU count.
+with an empty HOME, on an 8-core KVM guest (AMD EPYC, family 23, 2.0 GHz). That
+is over the project's budget of 30 minutes and 200 CPU-minutes on 8 cores. Runs
+of the same benches took 1.7 to 3 times as long as in the CI run of 0e1a91e on
+the machine of that run (28 min 17 s and 182.7 CPU-minutes, with one bench
+fewer: `line` 5.0 core-minutes against 1.7, `energy` 4.0 against 2.3, `dnl` 75.4
+against 29.9); `energy_coarse` adds one run of about 1% of the total. Run side
+by side on this machine, the `line` bench at tt took 64 s on revision 30e61f8
+and 58 s on revision 0e1a91e, so the machine accounts for most of the difference
+and the redrawn mirror for about a tenth. A second clean-clone run, of revision
+376d1b1, which changes documents and one comment, ended with the same verdicts
+and the same figures in 56 min 52 s and 382.4 CPU-minutes. The commits after it
+change documentation only. Each bench's share in the run of 30e61f8, printed by
+`.ci/run` from the run folders (`scripts/cpu_table.py`, the wall time of each
+single-threaded run, summed), is below. The drawn blocks' configurations run at
+a lower priority beside the converter's, so their runs wait for idle cores and
+their wall times overstate their CPU time, which is why the sum exceeds the CPU
+count.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
