@@ -357,11 +357,10 @@ conversions at one stop delay of 0.8 ns, near mid-scale, after two settling
 cycles), or 0.91 mW. One coarse conversion takes 19.7 pJ at tt
 (``energy_coarse``, seven conversions whose stop delays jump about the coarse
 range from -0.1 to 5.0 ns, as in frequency acquisition, after two settling
-cycles). Both benches count all supply current and the 20 uA bias at vdd, and
-both simulate the encoder as the kit's plain cell netlists, which carry no
-junction areas and no wiring. The mirror's standing current, the pin's 20 uA
-included, is 296 uA at tt in fine and 254 uA in coarse (design notes,
-operating point of the schematic mirror), about 10.7 and 9.1 pJ a conversion.
+cycles). Both benches count all supply current and the 20 uA bias at vdd. The
+mirror's standing current, the pin's 20 uA included, is 296 uA at tt in fine
+and 254 uA in coarse (design notes, operating point of the schematic mirror),
+about 10.7 and 9.1 pJ a conversion.
 
 ngspice's devices make no noise in a transient, so the jitter is an estimate
 from ``.noise`` (``jitter``): each stage's white current noise is integrated
