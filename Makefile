@@ -52,7 +52,7 @@ extract-array: layout
 layout-plot: layout
 	$(PYTHON) layout/sampler_array.py --png
 
-build/netlist/tdc_encoder.spice: rtl/tdc_encoder.sv scripts/encoder_netlist.sh scripts/encoder_cdl.tcl scripts/encoder_wires.tcl
+build/netlist/tdc_encoder.spice: rtl/tdc_encoder.sv flow/config.mk flow/constraint.sdc scripts/encoder_netlist.sh scripts/encoder_cdl.tcl scripts/encoder_wires.tcl
 	sh scripts/encoder_netlist.sh
 
 # The encoder's bench, as the rtl bench runs it, held to no failures and no unknown outputs

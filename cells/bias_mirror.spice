@@ -54,7 +54,7 @@ xp3 p2 g s b sky130_fd_pr__pfet_01v8 w=1.26 l=1 nf=3 ad=0.3654 as=0.3654 pd=3.39
 * In coarse, a starved stage waits for its input to reach the inverter's threshold, so the coarse
 * LSB needs a current that falls by about 45% from -40 to 85 C and tracks process. A small
 * tracking network sets that current on node x, and a wide copy of x feeds the NMOS diode, so
-* the mirror draws about 250 uA at tt in coarse, the pin's 20 uA included.
+* the mirror draws about 235 uA at tt in coarse, the pin's 20 uA included.
 
 * RANGE
 xrbn range_b range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives two switch gates
@@ -64,9 +64,14 @@ xrbp range_b range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * Output fingers are 4/2 um, long enough to match within 1%. The input fingers are short on
 * purpose: a short device's threshold moves more with process, so at ss_cold the outputs carry
 * about 10% more than with a long input, and at ff_hot about 5% less.
+* The front diode feeds only the fine path, so in coarse a switch takes five sixths of its
+* current out. front_p then rises, and 80 ns after a change to fine vbp is within 0.5 mV of its
+* final value.
 xfin ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fingers of 4/0.25 um at 5 uA, pin at 0.68 V at tt, 0.74 V at ss_cold
 xfoutp vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 58 uA into the PMOS diode at tt, in both ranges
-xfoutr front_p ibias vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 22 uA into the PMOS front diode at tt
+xfoutr front_p ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3.7 uA into the PMOS front diode at tt, in both ranges
+xfoutrc front_n ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 18.3 uA more in fine, 22 uA in all
+xsfront front_p range_b front_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens in coarse
 xfpin front_p front_p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 fingers; 8 left vbp 1.18 mV from final 80 ns after the change to fine at ff_hot
 xfpout fine_n front_p vdd vdd sky130_fd_pr__pfet_01v8 w=76 l=2 nf=19 ad=22.04 as=22.04 pd=152.58 ps=152.58 $ 104 uA into the NMOS diode at tt in fine
 xsfine vbn range fine_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens in coarse, where the copies of x feed the NMOS diode

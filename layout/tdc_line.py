@@ -99,11 +99,14 @@ MIRROR_NMOS = [
     ("xsnoff", 0.5, 0.15, 1, "gate_n", "range_b", "vss"),
     ("xspnon", 0.5, 0.15, 4, "gate_p", "range", "vbp"),
     ("xtl", 0.42, 16.0, 2, "x", "range", "vss"),
-] + [("stack_xts", NSTACK[0], NSTACK[1], NSTACK[2], "x", "range", "vss")]
+] + [("stack_xts", NSTACK[0], NSTACK[1], NSTACK[2], "x", "range", "vss")] + [
+    ("xsfront", 0.5, 0.15, 2, "front_p", "range_b", "front_n"),
+]
 MIRROR_NMOS_GROUPS = [
     [
         ("xfoutp", 2.0, 2.0, 30, "vbp", "ibias", "vss"),
-        ("xfoutr", 2.0, 2.0, 12, "front_p", "ibias", "vss"),
+        ("xfoutr", 2.0, 2.0, 2, "front_p", "ibias", "vss"),
+        ("xfoutrc", 2.0, 2.0, 10, "front_n", "ibias", "vss"),
         ("xfoutx", 0.5, 2.0, 8, "x", "ibias", "vss"),
         ("xfin", 2.0, 0.25, 8, "ibias", "ibias", "vss"),
     ],
@@ -142,7 +145,8 @@ CBN_SIDE = 10.0  # xcbn, vbn over vss
 CBP_SIDE = 14.0  # xcbp, vdd over vbp
 # Met3 tracks of the mirror. NMOS stubs reach the low ones and PMOS stubs the high ones, so
 # stubs of the two rows never meet. A net on both rows has a tie between its two tracks. The
-# copy's drain shares a height with the fine feed, whose stubs all lie left of its own.
+# copy's drain shares a height with the fine feed, whose stubs all lie left of its own, and the
+# front mirror's switched drain shares one with range, whose stubs all lie left of its own.
 LOW_TRACKS = {
     "range_b": 0.5,
     "vbp": 1.2,
@@ -153,6 +157,7 @@ LOW_TRACKS = {
     "gate_n": 5.2,
     "front_p": 5.95,
     "range": 6.7,
+    "front_n": 6.7,
 }
 HIGH_TRACKS = {
     "range": 7.9, "range_b": 8.6, "front_p": 9.3, "vbn": 10.0, "gate_p": 10.7, "fine_n": 11.4, "x_copy": 11.4, "x": 12.1,

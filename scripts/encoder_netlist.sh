@@ -3,7 +3,6 @@ set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 kit="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd"
-liberty="$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 work="$root/build/netlist/work"
 cells="$work/cells"
 netlist="$root/build/netlist/tdc_encoder.spice"
@@ -11,27 +10,18 @@ netlist="$root/build/netlist/tdc_encoder.spice"
 mkdir -p "$work"
 rm -rf "$netlist" "$work/tdc_encoder.v" "$work/tdc_encoder.cdl" "$work/tdc_encoder.spef" "$cells"
 
-# Yosys and abc write their scratch files under TMPDIR
-export TMPDIR=/tmp
-
 # SYNTHESIS
-# As in the stock flow's sky130hd platform, full adders are mapped to the kit's fa and ha cells
-# before abc, and the power-gating and probe cells are kept out.
-yosys -q -l "$work/yosys.log" -p "
-  read_liberty -lib $liberty
-  read_slang $root/rtl/tdc_encoder.sv
-  synth -top tdc_encoder -flatten
-  extract_fa
-  techmap -map $FLOW_HOME/platforms/sky130hd/cells_adders_hd.v
-  techmap
-  opt -fast -purge
-  dfflibmap -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_*
-  abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe*
-  opt_clean -purge
-  check -assert
-  stat
-  write_verilog -noattr $work/tdc_encoder.v
-"
+# The stock flow's own synthesis step, with the flow's settings, so that the simulated gates are
+# the ones that the flow places.
+flow_work="$work/flow"
+rm -rf "$flow_work"
+mkdir -p "$flow_work"
+if ! (cd "$flow_work" && PROJECT_ROOT="$root" WORK_HOME="$flow_work" NUM_CORES=1 TMPDIR=/tmp \
+  make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" synth > synth.log 2>&1); then
+  tail -n 20 "$flow_work/synth.log" >&2
+  exit 1
+fi
+cp "$flow_work/results/sky130hd/tdc_encoder/base/1_2_yosys.v" "$work/tdc_encoder.v"
 
 # SUPPLY CONNECTION AND CDL
 if ! ENCODER_VERILOG="$work/tdc_encoder.v" ENCODER_CDL="$work/tdc_encoder.cdl" \
@@ -87,6 +77,7 @@ for line in logical_lines(kit_path):
 
 
 def rename(net):
+    net = net.replace("\\", "")
     bit = re.fullmatch(r"therm\[(\d+)\]", net)
     if bit:
         return f"t{bit.group(1)}"
@@ -122,7 +113,8 @@ for line in logical_lines(cdl_path):
         if len(fields) - 2 != len(kit_pins[master]):
             sys.exit(f"encoder netlist: {fields[0]} has {len(fields) - 2} pins, {master} has {len(kit_pins[master])}")
         masters.add(master)
-        body.append(" ".join([fields[0]] + [rename(net) for net in fields[1:-1]] + [local(master)]))
+        name = re.sub(r"[^A-Za-z0-9_]", "_", fields[0])
+        body.append(" ".join([name] + [rename(net) for net in fields[1:-1]] + [local(master)]))
     else:
         sys.exit(f"encoder netlist: unexpected line: {line}")
 
