@@ -20,9 +20,16 @@ export SETUP_SLACK_MARGIN = 0.2
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 
+# PORTS
+# The samplers that drive the inputs and the converter's pins sit beside the encoder, so its
+# ports take no buffers.
+export DONT_BUFFER_PORTS = 1
+
 # CLOCK TREE
 # Timing is repaired after the tree, with the SDC read again, so that the port delays are
 # timed against the built tree.
 export SKIP_CTS_REPAIR_TIMING = 1
+# Six registers need only small clock buffers.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 export ENCODER_SDC = $(SDC_FILE)
