@@ -39,16 +39,18 @@ Sources of the figures
 
 Each figure below names its bench. Unless stated otherwise it comes from the
 ``signoff run signoff/kerf_tdc.toml`` of ``.ci/run`` on a clean clone of
-revision 30e61f8, which ended ``SIGNOFF PASS``, with the line and bias mirror
+revision b8c8e3e, which ended ``SIGNOFF PASS``, with the line and bias mirror
 simulated from their drawn layout (Magic extraction, fingers merged by ``make
-extract``), the encoder as the kit's plain cell netlists (no junction areas,
-no wiring, no wire loads on its nets), and every other block as schematic with
-estimated wire loads. A merged device takes the kit's corner shift for its
-whole width, not for its 0.5 um fingers, so the ss_cold figures are for a line
-slightly faster than the drawn one. Figures marked *model* come from
-``kerf/model.py`` fed by block simulations of the same run. Minimum and
-maximum are taken over the corners below, and typical is tt. Where a row has
-mismatch samples, σ is given for the samples named.
+extract``), the encoder as the gate netlist of the stock flow's synthesis,
+each kit cell extracted from the kit's layout and each net's wire load
+estimated from a placement (``make netlist``; the flow's clock tree of three
+``clkbuf_2`` is not in it), and every other block as schematic with estimated
+wire loads. A merged device takes the kit's corner shift for its whole width,
+not for its 0.5 um fingers, so the ss_cold figures are for a line slightly
+faster than the drawn one. Figures marked *model* come from ``kerf/model.py``
+fed by block simulations of the same run. Minimum and maximum are taken over
+the corners below, and typical is tt. Where a row has mismatch samples, σ is
+given for the samples named.
 
 .. list-table::
    :header-rows: 1
@@ -155,21 +157,21 @@ Electrical characteristics
      - 38.0
      - 46.5
      - 59.5
-     - 0.55 to 0.78% (``walk``)
+     - 0.65 to 0.91% (``walk``)
      - ps
    * - Coarse LSB
      - ``line.lsb_coarse_ps``
-     - 156.1
+     - 156.0
      - 173.8
      - 224.6
-     - 2.4 to 2.8% (``walk``)
+     - 2.6 to 2.9% (``walk``)
      - ps
    * - Range ratio, coarse to fine
      - ``line.range_ratio``
      - 3.74
      - 3.74
-     - 4.11
-     - 2.1 to 2.5% (``walk``)
+     - 4.10
+     - 2.1 to 2.4% (``walk``)
      - 
    * - Fine full scale, 31 LSB
      - ``line.full_scale_ns``
@@ -187,30 +189,30 @@ Electrical characteristics
      - ns
    * - Code offset, fine
      - ``transfer_fine.code_offset_lsb``
-     - 4.37
-     - 4.53
-     - 4.54
+     - 4.34
+     - 4.68
+     - 4.88
      - 
      - LSB
    * - Code offset, coarse
      - ``transfer_coarse.code_offset_lsb``
-     - 0.46
-     - 0.94
-     - 0.94
+     - 0.45
+     - 0.92
+     - 1.05
      - 
      - LSB
    * - Largest transfer error, fine, 16 points
      - ``transfer_fine.max_error_lsb``
-     - 0.48
-     - 0.66
-     - 0.66
+     - 0.50
+     - 0.56
+     - 0.73
      - 
      - LSB
    * - Largest transfer error, coarse, 16 points
      - ``transfer_coarse.max_error_lsb``
-     - 0.47
-     - 0.47
+     - 0.48
      - 0.49
+     - 0.71
      - 
      - LSB
    * - Code reversals, both ranges
@@ -222,45 +224,44 @@ Electrical characteristics
      - 
    * - Fine DNL, tap delays and sampler offsets on transistors, tt
      - ``dnl.dnl_max_lsb``
-     - 0.19
+     - 0.15
      - 0.28 (mean)
-     - 0.34
-     - 0.044 over 20 samples
+     - 0.43
+     - 0.074 over 20 samples
      - LSB
    * - Fine DNL, model
      - ``model.dnl_max_lsb``
-     - 0.14
-     - 0.14
-     - 0.31
+     - 0.16
+     - 0.16
+     - 0.32
      - 
      - LSB
    * - Fine INL, model, end-point
      - ``model.inl_max_lsb``
-     - 0.14
-     - 0.14
-     - 0.31
+     - 0.16
+     - 0.16
+     - 0.30
      - 
      - LSB
    * - Model LSB against the whole converter
      - ``model.lsb_error_pct``
-     - 0.11
-     - 0.12
-     - 0.26
+     - 0.05
+     - 0.05
+     - 0.22
      - 
      - %
-   * - Energy per fine conversion, 50 MHz, tt, one stop delay near mid-scale,
-       encoder on the kit's plain cell netlists
+   * - Energy per fine conversion, 50 MHz, tt, one stop delay near mid-scale
      - ``energy.energy_pj``
      - 
-     - 18.1
+     - 18.4
      - 
      - 
      - pJ
    * - Energy per coarse conversion, 50 MHz, tt, stop delays jumping about the
-       coarse range, encoder on the kit's plain cell netlists
+       coarse range
      - ``energy_coarse.energy_pj``
      - 
-     - 19.7
+     - 19.2
      - 
      - 
      - pJ
@@ -301,9 +302,9 @@ Electrical characteristics
      - ps
    * - Bias error 80 ns after a range change, ``vbn`` / ``vbp``
      - ``line.vbn_settle_mv``, ``vbp_settle_mv``
-     - 0.034 / 0.046
-     - 0.041 / 0.088
-     - 0.047 / 0.116
+     - 0.158 / 0.393
+     - 0.183 / 0.477
+     - 0.183 / 0.477
      - 
      - mV
    * - ``ibias`` pin voltage
@@ -343,24 +344,29 @@ finds every sampler decision right at the same twelve ends, and the dense
 sweep (``sweep``) converts 34 fine stop delays 0.24 LSB apart over codes 12 to
 21, each after a long and a short conversion, with no reversal at any corner.
 
-Outside CI, on revision 30e61f8, ``convert`` reads every conversion right at
-all twelve ends, through its changes from coarse to fine and back, and
-``transfer_fine`` at the eight ends of ss and ff reads a largest error of 0.47
-to 0.66 LSB with no reversal (``signoff sim`` with ``--at``, extracted line,
-nominal).
+Outside CI, on revision 7cfc4d1, ``convert`` reads every conversion right at
+all twelve ends, through its changes from coarse to fine and back (``signoff
+sim`` with ``--at``, extracted line, nominal). On revision 30e61f8, before the
+encoder and front-mirror changes, ``transfer_fine`` at the eight ends of ss and
+ff read a largest error of 0.47 to 0.66 LSB with no reversal; it was not run
+again.
 
 Energy and jitter
 -----------------
 
-The energy of one fine conversion at 50 MHz is 18.1 pJ at tt (``energy``, six
+The energy of one fine conversion at 50 MHz is 18.4 pJ at tt (``energy``, six
 conversions at one stop delay of 0.8 ns, near mid-scale, after two settling
-cycles), or 0.91 mW. One coarse conversion takes 19.7 pJ at tt
+cycles), or 0.92 mW. One coarse conversion takes 19.2 pJ at tt
 (``energy_coarse``, seven conversions whose stop delays jump about the coarse
 range from -0.1 to 5.0 ns, as in frequency acquisition, after two settling
 cycles). Both benches count all supply current and the 20 uA bias at vdd. The
-mirror's standing current, the pin's 20 uA included, is 296 uA at tt in fine
-and 254 uA in coarse (design notes, operating point of the schematic mirror),
-about 10.7 and 9.1 pJ a conversion.
+line and mirror at rest draw 290 uA at tt in fine and 235 uA in coarse, the
+pin's 20 uA included (design notes, extracted line), about 10.4 and 8.5 pJ a
+conversion. The rest follows the code: the samplers and the encoder switch on
+every code that a conversion moves, so the coarse figure grows with the size
+of the moves. The ``energy_coarse`` deck with stop delays of 2.5, 0.4, 5.5, 1.2,
+6.4, 3.3 and -0.2 ns, two of them past full scale, reads 18.8 pJ a conversion
+(run outside CI).
 
 ngspice's devices make no noise in a transient, so the jitter is an estimate
 from ``.noise`` (``jitter``): each stage's white current noise is integrated
@@ -430,6 +436,11 @@ taps apart, every clearing pattern and 1,000 fixed-seed random words, each
 through the register's one-period latency. It reads 0 failures and 0 unknown
 output bits during and after reset.
 
+The ones count is a carry-save tree of 26 full adders. Each takes neighbouring
+bits of one weight, so every level stays a thermometer and a long move of the
+code toggles few adders, and each is a module that synthesis keeps whole, so the
+flow maps it to one ``fa_1`` cell.
+
 The ``flow`` bench takes the encoder through the kit's stock OpenROAD flow for
 sky130_fd_sc_hd to a routed layout, timed at the kit's slow (ss, 1.60 V,
 -40 C) and fast (ff, 1.95 V, 100 C) libraries with a 5% derate and the clock
@@ -447,18 +458,24 @@ sampler plus ``sampler.clk_to_q_ps`` at ff_hot) and 0.709 ns at the latest
    * - Figure
      - Value
    * - Core area
-     - 2,590 um²
+     - 2,455 um²
    * - Standard cells (without fill and taps)
-     - 138
+     - 73
    * - Setup slack, worst of both libraries
-     - 5.30 ns
+     - 9.23 ns
    * - Hold slack, worst of both libraries
-     - 0.37 ns
+     - 0.28 ns
    * - Detailed-route violations
      - 0
 
-In the whole converter the encoder is simulated as the kit cells' transistors
-(Yosys netlist, ``make netlist``). ``convert`` reads ``code`` and ``over``
+In the whole converter the encoder is simulated as the gate netlist of the
+flow's synthesis step, each kit cell as Magic extracts it from the kit's layout,
+with each net's wire load estimated from a placement in the flow's steps (``make
+netlist``). The clock tree that the flow adds later, three ``clkbuf_2``, is not
+simulated. Simulated alone through the ``energy_coarse`` codes, the placed
+netlist takes 0.15 pJ a conversion more than the synthesized one. The flow
+buffers none of the encoder's ports, because the samplers and the converter's
+pins sit beside it. ``convert`` reads ``code`` and ``over``
 3 ns after each register edge and finds every conversion right at the three
 corners and under 4 mismatch samples at tt.
 
@@ -493,11 +510,12 @@ Limits of this revision
 Every row of ``signoff/kerf_tdc.toml`` and ``signoff/tdc_line.toml`` is met,
 and both end ``SIGNOFF PASS``. Design targets missed with no row to hold them:
 
-- The sampler's odd and even threshold means are 21.0 ps apart at ss_cold,
+- The sampler's odd and even threshold means are 21.4 ps apart at ss_cold,
   5.9 ps at tt and 10.4 ps at ff_hot against 3 ps (``model``, nominal). The clocked feet
   that cap each side's current balance the split over the corners but cannot
   follow the input pair's strength from ss_cold to ff_hot. It is listed in
   ``signoff/pending``.
-- The energy at tt is 18.1 pJ a fine conversion and 19.7 pJ a coarse one
+- The energy at tt is 18.4 pJ a fine conversion and 19.2 pJ a coarse one
   against the plan's 16 pJ budget. The specification's 20 pJ is met in both
-  ranges.
+  ranges. The encoder's clock tree, which the simulated netlist leaves out,
+  adds about 0.15 pJ.

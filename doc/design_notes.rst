@@ -159,8 +159,8 @@ Coarse energy
   NMOS diode took 200 uA more through a copy of the PMOS diode. The tracking network now works
   at 13 uA on its own node ``x``, its PMOS stacks take 21 uA, and the diodes run at about half
   their former units.
-  The mirror draws 254 uA at tt in coarse and 296 uA in fine, the pin's 20 uA included (operating
-  point, schematic mirror).
+  The mirror then drew 254 uA at tt in coarse and 296 uA in fine, the pin's 20 uA included
+  (operating point, schematic mirror).
 - Tracking devices sinking straight from a PMOS diode of half the units, with a unit PMOS copy
   into the NMOS diode, read 2.99 to 3.98 over the twelve ends. The copy's drain sits at ``vbn``,
   up to 0.6 V further from ``vdd`` than the diode's, and at 85 C its drain-induced barrier
@@ -182,6 +182,43 @@ Coarse energy
   stays on in fine, so ``x`` rests about 80 mV above its coarse level, and a switch in the copy's
   drain opens in fine. A 12 um switch put the coarse LSB 0.4% longer at ss_cold than the 24 um
   one.
+- With the encoder's kit cells extracted from the kit's own layouts and wire loads from a
+  placement of the encoder, ``energy_coarse`` read 20.33 pJ at tt against 20 (extracted line, the
+  former RTL synthesized with the kit's adder cells as the flow maps them), where the kit's plain
+  cell netlists had given 19.65 pJ. With each block on a supply of its own (tt, coarse, the
+  encoder as first synthesized here, without the kit's adder cells), the line and mirror took
+  11.45 pJ a conversion, the encoder 3.64, the clock driver 2.37, the samplers 2.35, ``vref`` 0.65
+  and the conditioner 0.38, and the bias pin 0.72. Driven alone by ideal steps through the bench's
+  codes, the encoder took about as much with 3 ps between neighbouring inputs (+0.3%) or 150 ps of
+  random skew (+4%) as with all inputs at once, so its adders, not glitches, took the energy.
+- The ones count is now a carry-save tree whose full adders each take neighbouring bits of one
+  weight, so every level stays a thermometer and a move of n codes toggles about n/3 adders at the
+  first level and fewer above. Written as a plain expression, the stock flow's synthesis
+  restructured it into 159 cells that took 2.57 pJ a conversion alone, against 2.49 pJ for the
+  former count. Each adder is now a module that synthesis keeps whole, so the flow maps it to one
+  ``fa_1``. The encoder alone then takes 1.70 pJ, and the flow's synthesis gives 70 cells against
+  96 for the former count. A Yosys SAT proof of the former RTL against the new one, with the
+  register, found no input word on which they differ.
+- The front diode feeds only the fine path, yet drew 22 uA in coarse. A switch in the drain of ten
+  of its twelve output fingers opens in coarse and saves 18.3 uA. ``front_p`` then rises, and
+  after a change to fine ``vbp`` is 153 mV from its final value at 20 ns and 0.48 mV at 80 ns (tt,
+  the worst of the three corners, against at most 0.116 mV before). The line and mirror at rest
+  now draw 235 uA at tt in coarse and 290 uA in fine, the pin's 20 uA included (extracted line,
+  ``start`` held low, a 2 us transient). With the adder tree and the switch, ``energy_coarse``
+  reads 19.19 pJ at tt and ``energy`` 18.39 pJ. Half of the PMOS diode's front share switched off
+  in coarse, with the coarse PMOS diode cut from 66 to 44 units, saved another 27 uA, but in the
+  drawn line under 30 samples the range ratio spread by 3.7 to 4.2% against 2.1 to 2.5%, and
+  ``walk_range_ratio`` and ``walk_coarse_line`` missed at ss_cold and ff_hot. On the schematic
+  mirror the same change left the spread at 2.3% against 2.2% at tt, and the cause was not found.
+  That change is left out.
+- The encoder that the benches simulate is the flow's synthesized netlist. The flow's placed
+  netlist added 39 port buffers (``clkdlybuf4s15_1``, on the 33 inputs and 6 outputs) and a clock
+  tree of three ``clkbuf_16`` for six registers. Driven alone through the ``energy_coarse`` codes,
+  with the kit cells extracted and wire loads from a placement in both, the placed netlist took
+  3.11 pJ a conversion against 1.70 pJ, and 0.94 against 0.27 pJ with the code held, so a coarse
+  conversion on it would have taken about 20.6 pJ at tt. The flow now buffers no port and builds
+  its tree of ``clkbuf_2``. The placed netlist then takes 1.85 pJ a conversion alone, and 0.41 pJ
+  with the code held.
 
 Sampler, reference and clock driver
 -----------------------------------
@@ -470,12 +507,12 @@ Encoder
   ``read_liberty -lib``, because it did not know the cells' pin directions.
 - Icarus 13.0 does not accept assignment patterns for structs, so the
   ``rtl`` bench packs its expected result as ``{code, over}``.
-- In the stock flow, the longest path arrives 14.78 ns after the clock at the
-  slow library (ss, 1.60 V, -40 C, 5% derate), through 13 full-adder levels.
-  The kit has no Liberty at 1.71 V, so the slow corner is timed at 1.60 V and
-  the fast one at ff, 1.95 V, 100 C, which gave 6 ps less hold slack than ff,
-  1.95 V, -40 C on the same layout. The platform has one RC model, so both
-  corners use the same extracted parasitics.
+- In the stock flow, the first ones count's longest path arrived 14.78 ns
+  after the clock at the slow library (ss, 1.60 V, -40 C, 5% derate), through
+  13 full-adder levels. The kit has no Liberty at 1.71 V, so the slow corner
+  is timed at 1.60 V and the fast one at ff, 1.95 V, 100 C, which gave 6 ps
+  less hold slack than ff, 1.95 V, -40 C on the same layout. The platform has
+  one RC model, so both corners use the same extracted parasitics.
 
 Layout of the line and mirror
 -----------------------------

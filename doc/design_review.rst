@@ -8,8 +8,8 @@ second review of the plan, revised with the figures of the first schematic, and
 rows R1 to R7 from a review of that schematic against its own runs. Rows R8
 and R9 come from the model's runs at every corner. Rows 16 to 21 come from a
 review of the drawn line, the model and the encoder flow, and rows 22 to 26
-from a review of the spine and bench repairs that followed. Row R10 comes from
-a coarse-mode energy run.
+from a review of the spine and bench repairs that followed. Rows R10 and R11
+come from coarse-mode energy runs.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +218,13 @@ a coarse-mode energy run.
        tracking devices burned a standing current.
      - high
      - Tracking at 13 uA on its own node, copied into the NMOS diode.
+     - ``energy_coarse``
+   * - R11
+     - With the encoder's kit cells extracted and wire loads added, a coarse
+       conversion took 20.3 pJ at tt.
+     - medium
+     - Adders on neighbouring bits, each kept whole; front diode mostly off
+       in coarse; no port buffers, a small clock tree.
      - ``energy_coarse``
    * - 16
      - The sampler clock spine was one lumped 32 fF node, while the drawn pitch

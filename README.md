@@ -47,16 +47,18 @@ characteristics, timing and plots, is `doc/datasheet.rst`.
 ## Results
 
 Every figure below comes from the `signoff run` of `.ci/run` on a clean clone of
-revision 30e61f8, which ended with `SIGNOFF PASS` for `kerf_tdc` and `tdc_line`
+revision b8c8e3e, which ended with `SIGNOFF PASS` for `kerf_tdc` and `tdc_line`
 and `SIGNOFF OPEN` for `sampler_array`, whose one open row stands in
 `signoff/pending`. The line and its bias mirror are simulated from their drawn
 layout, extracted by Magic with each device's fingers merged (`make extract`). A
 merged device takes the kit's corner shift for its whole width, not for its 0.5
 um fingers, so the ss_cold figures are for a line slightly faster than the drawn
 one. The samplers, reference, conditioner, clock driver and spine ladder are
-schematic, with estimated wire loads in `cells/tdc.spice`. The encoder is its
-gate netlist of the kit's plain cell netlists, which carry no junction areas and
-none of the cells' wiring, with no wire load on its internal nets. signoff
+schematic, with estimated wire loads in `cells/tdc.spice`. The encoder is the
+gate netlist of the stock flow's synthesis, each kit cell extracted by Magic from
+the kit's own layout (junction areas and the cell's wiring), with each net's
+wire load estimated from a placement in the flow's steps (`make netlist`). The
+flow's clock tree of three `clkbuf_2` is not in it. signoff
 labels these rows "schematic" because those blocks are; only `tdc_line.lsb_fine`
 in `signoff/tdc_line.toml` runs with nothing but the extracted line. The limit
 column holds the specification's limit or, for the rows marked project, the
@@ -70,30 +72,30 @@ judged once and stand in the tt column.
 |---|---|---|---|---|---|
 | lsb_fine | `line.lsb_fine_ps` | 35 to 70 ps | 46.5 | 59.5 | 38.0 |
 | lsb_fine (`tdc_line`, extracted line alone) | `line.lsb_fine_ps` | 35 to 70 ps | 46.5 | 59.3 | 38.0 |
-| range_ratio | `line.range_ratio` | 3.4 to 4.6 | 3.74 | 3.78 | 4.11 |
+| range_ratio | `line.range_ratio` | 3.4 to 4.6 | 3.74 | 3.77 | 4.10 |
 | full_scale_lsb | `line.full_scale_lsb` | at least 31 | 31 | 31 | 31 |
 | full_scale_ns | `line.full_scale_ns` | at least 1.05 ns | 1.44 | 1.84 | 1.18 |
 | coarse_line (project) | `line.coarse_line_ns` | at most 8.5 ns | 5.80 | 7.61 | 5.19 |
 | spine_skew (project) | `line.spine_skew_ps` | at most 4 ps | 0.8 | 0.7 | 0.9 |
 | spine_edge (project) | `line.spine_edge_ps` | at most 60 ps | 44.0 | 47.1 | 41.6 |
-| walk_lsb_fine (project), ± 3σ of 30 samples | `walk.lsb_fine_ps` | 35 to 70 ps | 45.6 to 47.4 | 58.4 to 60.3 | 37.1 to 38.9 |
-| walk_range_ratio (project), ± 3σ of 30 samples | `walk.range_ratio` | 3.4 to 4.6 | 3.49 to 3.96 | 3.51 to 4.03 | 3.79 to 4.40 |
-| walk_coarse_line (project), + 3σ of 30 samples | `walk.coarse_line_ns` | at most 8.5 ns | 6.21 | 8.09 | 5.63 |
+| walk_lsb_fine (project), ± 3σ of 30 samples | `walk.lsb_fine_ps` | 35 to 70 ps | 45.5 to 47.7 | 58.3 to 60.6 | 37.0 to 39.1 |
+| walk_range_ratio (project), ± 3σ of 30 samples | `walk.range_ratio` | 3.4 to 4.6 | 3.51 to 3.97 | 3.52 to 4.07 | 3.83 to 4.39 |
+| walk_coarse_line (project), + 3σ of 30 samples | `walk.coarse_line_ns` | at most 8.5 ns | 6.27 | 8.21 | 5.68 |
 | walk_ends_range_ratio (project), four ends | `walk.range_ratio` | 3.4 to 4.6 | 3.74 to 3.94 | 3.57 to 3.78 | 3.93 to 4.17 |
 | walk_ends_lsb_fine (project), four ends | `walk.lsb_fine_ps` | 35 to 70 ps | 42.1 to 51.0 | 49.0 to 59.8 | 36.2 to 43.5 |
 | walk_ends_coarse_line (project), four ends | `walk.coarse_line_ns` | at most 8.5 ns | 5.31 to 6.57 | 6.13 to 7.56 | 4.78 to 5.93 |
 | function_typical, function_corners | `convert.code_errors` | 0 | 0 | 0 | 0 |
 | function_mismatch (project), 4 samples | `convert.code_errors` | 0 | 0 in each | | |
-| transfer_fine_error | `transfer_fine.max_error_lsb` | at most 1 LSB | 0.66 | 0.48 | 0.50 |
+| transfer_fine_error | `transfer_fine.max_error_lsb` | at most 1 LSB | 0.56 | 0.73 | 0.50 |
 | transfer_fine_monotonic | `transfer_fine.reversals` | 0 | 0 | 0 | 0 |
-| code_offset_fine (reported) | `transfer_fine.code_offset_lsb` | none | 4.53 | 4.37 | 4.54 |
-| transfer_coarse_error | `transfer_coarse.max_error_lsb` | at most 1 LSB | 0.47 | 0.47 | 0.49 |
+| code_offset_fine (reported) | `transfer_fine.code_offset_lsb` | none | 4.68 | 4.34 | 4.88 |
+| transfer_coarse_error | `transfer_coarse.max_error_lsb` | at most 1 LSB | 0.49 | 0.48 | 0.71 |
 | transfer_coarse_monotonic | `transfer_coarse.reversals` | 0 | 0 | 0 | 0 |
-| code_offset_coarse (reported) | `transfer_coarse.code_offset_lsb` | none | 0.94 | 0.46 | 0.69 |
+| code_offset_coarse (reported) | `transfer_coarse.code_offset_lsb` | none | 0.92 | 0.45 | 1.05 |
 | sweep_reversals (project) | `sweep.reversals` | 0 | 0 | 0 | 0 |
-| energy, fine, one stop delay near mid-scale, encoder on the kit's plain cell netlists | `energy.energy_pj` | at most 20 pJ, tt | 18.1 | | |
-| energy_coarse, coarse, stop delays jumping about the coarse range, encoder on the kit's plain cell netlists | `energy_coarse.energy_pj` | at most 20 pJ, tt | 19.7 | | |
-| dnl_fine, 20 samples | `dnl.dnl_max_lsb` | at most 0.5 LSB, tt | 0.19 to 0.34 | | |
+| energy, fine, one stop delay near mid-scale, encoder cells extracted with placement wire loads | `energy.energy_pj` | at most 20 pJ, tt | 18.4 | | |
+| energy_coarse, coarse, stop delays jumping about the coarse range, encoder cells extracted with placement wire loads | `energy_coarse.energy_pj` | at most 20 pJ, tt | 19.2 | | |
+| dnl_fine, 20 samples | `dnl.dnl_max_lsb` | at most 0.5 LSB, tt | 0.15 to 0.43 | | |
 | jitter (stretch, estimate) | `jitter.jitter_lsb_rms` | at most 0.2 LSB | 0.010 | 0.010 | 0.013 |
 | sampler_resolve (project) | `sampler.resolve_ps` | at most 500 ps | 235 | 389 | 179 |
 | sampler_decisions (project) | `decisions.decision_errors` | 0 | 0 | 0 | 0 |
@@ -101,13 +103,13 @@ judged once and stand in the tt column.
 | sampler_clock_copy (project) | `sampler_clocks.copy_error_ps` | at most 1 ps | 0.57 | 0.63 | 0.60 |
 | conditioner_match (project) | `conditioner.delay_mismatch_ps` | -5 to 5 ps | 0.19 | -0.43 | 0.39 |
 | conditioner_pins (project) | `conditioner.pin_cap_mismatch_pct` | at most 5% | 0.07 | 0.16 | 0.04 |
-| model_agreement (model) | `model.lsb_error_pct` | at most 5% | 0.12 | 0.26 | 0.11 |
-| inl_model (stretch, model) | `model.inl_max_lsb` | at most 1 LSB | 0.14 | 0.31 | 0.24 |
-| model_dnl (project, model) | `model.dnl_max_lsb` | at most 0.5 LSB | 0.14 | 0.31 | 0.23 |
+| model_agreement (model) | `model.lsb_error_pct` | at most 5% | 0.05 | 0.22 | 0.10 |
+| inl_model (stretch, model) | `model.inl_max_lsb` | at most 1 LSB | 0.16 | 0.30 | 0.24 |
+| model_dnl (project, model) | `model.dnl_max_lsb` | at most 0.5 LSB | 0.16 | 0.32 | 0.23 |
 | encoder_bench | `rtl.failures` | 0 | 0 | | |
 | encoder_reset | `rtl.reset_unknowns` | 0 | 0 | | |
-| encoder_setup_slack | `flow.setup_slack_ns` | at least 0 | 5.30 | | |
-| encoder_hold_slack | `flow.hold_slack_ns` | at least 0 | 0.37 | | |
+| encoder_setup_slack | `flow.setup_slack_ns` | at least 0 | 9.23 | | |
+| encoder_hold_slack | `flow.hold_slack_ns` | at least 0 | 0.28 | | |
 | encoder_routing | `flow.route_violations` | 0 | 0 | | |
 
 `signoff/tdc_line.toml` also passes DRC (KLayout's deck and Magic's), LVS and
@@ -139,13 +141,22 @@ node of its own, whose mix of long and short NMOS and PMOS stacks follows the
 stage it starves over process, supply and temperature, and a wide copy of that
 node feeds the NMOS diode. The range ratio stays between 3.57 and 4.17 at
 the twelve supply and temperature ends of the three process corners (the
-`walk_ends_range_ratio` rows above). Its standing current is in the design
-notes (Coarse energy).
+`walk_ends_range_ratio` rows above). The front diode feeds only the fine path,
+so a switch takes five sixths of its current out in coarse. The standing
+current is in the design notes (Coarse energy).
+
+The encoder's ones count is a carry-save tree of full adders, each on
+neighbouring bits of one weight and kept whole so that the flow maps it to one
+adder cell, so a long move of the code toggles few adders. On the encoder view
+above, a coarse conversion takes 19.2 pJ at tt and a fine one 18.4 pJ
+(`energy_coarse`, `energy`). The flow buffers none of the encoder's ports and
+builds its clock tree of `clkbuf_2`; simulated alone, that tree adds 0.15 pJ a
+conversion (design notes, Coarse energy).
 
 The sampler's input pair has its sources at vss and a clocked foot on each
 drain that caps that side's current, so a rising tap no longer reads much
 earlier than a falling one, and the model's DNL is met at every corner. The
-odd and even threshold means are still 21.0 ps apart at ss_cold, 5.9 ps at tt
+odd and even threshold means are still 21.4 ps apart at ss_cold, 5.9 ps at tt
 and 10.4 ps at ff_hot (`model`), against the plan's 3 ps. No row holds that
 budget, and it stands in `signoff/pending` with its cause. The dense sweep
 (`sweep`) converts 34 fine stop delays 0.24 LSB apart over codes 12 to 21, each
@@ -167,54 +178,53 @@ meet every row of the blocks' shortest benches at the seven crossing corners
 and with the wire capacitance scaled by 0.9 and 1.1. The range ratio's least
 value there is 3.48, at sf, 85 C, 1.71 V (nominal), about one σ of its spread
 under mismatch above 3.4; no row runs mismatch at sf (design notes, Coarse
-current that tracks the stage). Every planted fault is caught: the coarse
-diode count (`range_ratio` 2.76 to 3.05), the sampler's wide feet (`model_dnl`
-0.98 LSB at ss_cold), the tap labels (LVS) and the encoder's bubble filter (`rtl`).
+current that tracks the stage). They were not run again after the encoder and
+front-mirror changes of revisions 7cfc4d1 and b8c8e3e. Every planted fault is
+caught: the coarse diode count (`range_ratio` 2.76 to 3.05), the sampler's wide
+feet (`model_dnl` 1.01 LSB at ss_cold), the tap labels (LVS) and the encoder's
+bubble filter (`rtl`).
 
-The whole of `.ci/run` took 61 min 46 s and 408.2 minutes of CPU (its own
-`times` count of every finished child), from a clean clone of revision 30e61f8
-with an empty HOME, on an 8-core KVM guest (AMD EPYC, family 23, 2.0 GHz). That
-is over the project's budget of 30 minutes and 200 CPU-minutes on 8 cores. Runs
-of the same benches took 1.7 to 3 times as long as in the CI run of 0e1a91e on
-the machine of that run (28 min 17 s and 182.7 CPU-minutes, with one bench
-fewer: `line` 5.0 core-minutes against 1.7, `energy` 4.0 against 2.3, `dnl` 75.4
-against 29.9); `energy_coarse` adds one run of about 1% of the total. Run side
-by side on this machine, the `line` bench at tt took 64 s on revision 30e61f8
-and 58 s on revision 0e1a91e, so the machine accounts for most of the difference
-and the redrawn mirror for about a tenth. A second clean-clone run, of revision
-376d1b1, which changes documents and one comment, ended with the same verdicts
-and the same figures in 56 min 52 s and 382.4 CPU-minutes. The commits after it
-change documentation only. Each bench's share in the run of 30e61f8, printed by
-`.ci/run` from the run folders (`scripts/cpu_table.py`, the wall time of each
-single-threaded run, summed), is below. The drawn blocks' configurations run at
-a lower priority beside the converter's, so their runs wait for idle cores and
-their wall times overstate their CPU time, which is why the sum exceeds the CPU
-count.
+The whole of `.ci/run` took 67 min 10 s and 407.0 minutes of CPU (its own
+`times` count of every finished child), from a clean clone of revision b8c8e3e
+with an empty HOME, on an 8-core KVM guest (AMD EPYC, family 23, 2.0 GHz), with
+a run of `convert` at the twelve ends on two cores beside it for about half its
+time. That is over the project's budget of 30 minutes and 200 CPU-minutes on 8
+cores. Runs of the same benches took 1.7 to 3 times as long as in the CI run of
+0e1a91e on the machine of that run (28 min 17 s and 182.7 CPU-minutes, with one
+bench fewer). A clean-clone run of revision 7cfc4d1, which differs from b8c8e3e
+only in the encoder's flow settings, ended with the same verdicts and the same
+figures, except the flow's, in 61 min 36 s and 389.9 CPU-minutes, also with
+other simulations beside it. The commits after b8c8e3e change documentation
+only. Each bench's share in the run of b8c8e3e, printed by `.ci/run` from the
+run folders (`scripts/cpu_table.py`, the wall time of each single-threaded run,
+summed), is below. The drawn blocks' configurations run at a lower priority
+beside the converter's, so their runs wait for idle cores and their wall times
+overstate their CPU time, which is why the sum exceeds the CPU count.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| dnl (20 samples) | 20 | 75.4 |
-| walk (30 samples at 3 corners, and the four ends of each) | 102 | 65.4 |
-| sweep | 3 | 58.0 |
-| decisions in `sampler_array.toml` (lower priority) | 3 | 50.1 |
-| transfer_coarse | 3 | 34.2 |
-| transfer_fine | 3 | 34.0 |
+| dnl (20 samples) | 20 | 92.3 |
+| walk (30 samples at 3 corners, and the four ends of each) | 102 | 70.6 |
+| decisions in `sampler_array.toml` (lower priority) | 3 | 66.2 |
+| sweep | 3 | 59.6 |
+| transfer_fine | 3 | 38.9 |
+| transfer_coarse | 3 | 36.5 |
 | convert (3 corners and 4 samples) | 7 | 26.6 |
-| line in `tdc_line.toml` (lower priority) | 3 | 25.1 |
-| decisions (3 corners, and the four ends of each) | 15 | 24.1 |
-| model | 3 | 22.4 |
-| model under the planted sampler fault | 3 | 14.5 |
-| sampler | 3 | 11.4 |
-| conditioner | 3 | 9.9 |
-| sampler_clocks | 3 | 6.0 |
-| line | 3 | 5.0 |
-| energy_coarse | 1 | 5.0 |
-| energy | 1 | 4.0 |
-| flow (OpenROAD, one core) | 1 | 3.8 |
-| line under the planted coarse-unit fault | 3 | 3.6 |
+| decisions (3 corners, and the four ends of each) | 15 | 25.1 |
+| line in `tdc_line.toml` (lower priority) | 3 | 22.8 |
+| model | 3 | 22.1 |
+| model under the planted sampler fault | 3 | 15.6 |
+| conditioner | 3 | 10.7 |
+| sampler | 3 | 9.7 |
+| sampler_clocks | 3 | 6.1 |
+| line | 3 | 5.8 |
+| energy_coarse | 1 | 5.6 |
+| energy | 1 | 4.9 |
+| flow (OpenROAD, one core) | 1 | 4.2 |
+| line under the planted coarse-unit fault | 3 | 4.0 |
 | rtl, and rtl under the planted encoder fault | 2 | 0.3 |
 | jitter (`.noise`) | 3 | 0.1 |
-| all runs | 188 | 478.9 |
+| all runs | 188 | 528.0 |
 
 ## Use
 
@@ -267,7 +277,7 @@ is served, so none was substituted; matplotlib draws the plots.
 | `rtl/` | the encoder in SystemVerilog |
 | `benches/` | ngspice decks, one a bench of `signoff/kerf_tdc.toml`, the decks of the `model` bench, and the encoder's Icarus bench (`benches/rtl/`) |
 | `kerf/` | measurement code that the benches' post scripts call, and the converter's model (`model.py`) with its bench (`model_bench.py`) |
-| `scripts/` | device and delay tables, encoder netlist, CPU table, crossing table, datasheet plots |
+| `scripts/` | device and delay tables, encoder netlist and its wire loads, CPU table, crossing table, datasheet plots |
 | `flow/` | the encoder's stock OpenROAD flow: settings, constraints and the script of the `flow` bench |
 | `signoff/` | sign-off configurations (`kerf_tdc.toml`, kind models; `tdc_line.toml` and `sampler_array.toml`, kind analog), locked limits and the pending list |
 | `crossings/` | the crossing corners and the whole-converter sweep, kept out of `signoff/` so that CI does not run them |
